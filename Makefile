@@ -1,0 +1,35 @@
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: setup receiver test pytest signoff sizing clean
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+receiver: setup
+	signoff sim signoff/shoal_rx.toml duty --corner $(CORNER) --at iph=10.6u
+	signoff sim signoff/shoal_rx.toml duty --corner $(CORNER) --at iph=42.5u
+
+sizing: setup
+	$(PYTHON) -m shoal.sizing
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+duty cycle of the receiver's clock after power-up
+
+.param iph=10.6u
+.param extinction=10
+.param ihigh={2*iph*extinction/(extinction+1)}
+.param ilow={2*iph/(extinction+1)}
+
+* supply ramp and bias
+vdd vdd 0 pwl(0 0 20n {vdd})
+ipa1 vdd ib_pa1 10u
+ipa2 vdd ib_pa2 10u
+idcr vdd ib_dcr 10u
+id2s vdd ib_d2s 10u
+
+* photodiode, 250 MHz light with 150 ps edges from 10 to 90%
+iph vdd in pulse({ilow} {ihigh} 0 187.5p 187.5p 1812.5p 4n)
+cpd in vdd 94.1f
+
+xdut in clk ib_pa1 ib_pa2 ib_dcr ib_d2s vdd 0 shoal_rx
+cload clk 0 50f
+
+.include ../cells/rx_core.spice
+.include ../cells/shoal_rx.spice
+
+.control
+set num_threads=1
+save v(clk) i(vdd) v(xdut.xcore.pap) v(xdut.xcore.pan)
+tran 5p 700n 0 10p
+wrdata duty.dat v(clk) i(vdd) v(xdut.xcore.pap) v(xdut.xcore.pan)
+.endc
+
+.end

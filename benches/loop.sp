@@ -1,0 +1,37 @@
+loop gain of the dc-restore loop, broken at the sink current
+
+.param iph=10.6u
+
+vdd vdd 0 {vdd}
+ipa1 vdd ib_pa1 10u
+ipa2 vdd ib_pa2 10u
+idcr vdd ib_dcr 10u
+id2s vdd ib_d2s 10u
+
+* photodiode and test current at the input node
+iph vdd node dc {iph}
+cpd node vdd 94.1f
+itest vdd node dc 0 ac 1
+
+* T = sink current over tia current
+* The sink is a current source into the low TIA input impedance, so its share of
+* the injected current over the TIA's share is the loop gain, and the loop stays
+* closed at DC for the operating point.
+vsink node sink 0
+vtia node in 0
+
+xdut in sink clk ib_pa1 ib_pa2 ib_dcr ib_d2s vdd 0 rx_core
+cload clk 0 50f
+
+.include ../cells/rx_core.spice
+
+.control
+set num_threads=1
+ac dec 50 1k 1g
+let gain = i(vsink) / i(vtia)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata loop.dat gain_re gain_im
+.endc
+
+.end

@@ -1,0 +1,43 @@
+post-amplifier linearity over the largest optical swing
+
+* The TIA pair drives pa1 as in the receiver, and pap/pan carry d2s and dcr as
+* their load. The input current is swept at DC with no loop, so 69.5 uA peak to
+* peak about zero is the largest swing that the receiver sees at this corner.
+
+vdd vdd 0 {vdd}
+ipa1 vdd ib_pa1 10u
+ipa2 vdd ib_pa2 10u
+idcr vdd ib_dcr 10u
+id2s vdd ib_d2s 10u
+
+iin vdd in dc 0
+cpd in vdd 94.1f
+
+xtia in tia ref vdd 0 tia_pair
+xpa1 tia ref s1p s1n ib_pa1 vdd 0 pa1
+xpa2 s1p s1n pap pan ib_pa2 vdd 0 pa2
+xd2s pap pan slice ib_d2s vdd 0 d2s
+xdcr pan pap sink ib_dcr vdd 0 dcr
+vsink sink 0 0.8
+
+.control
+set num_threads=1
+dc iin -40u 40u 0.25u
+let difference = v(pap) - v(pan)
+let slope = deriv(difference)
+meas dc slope_mid find slope at=0
+meas dc slope_low find slope at=-34.75u
+meas dc slope_high find slope at=34.75u
+let z_kohm = -slope_mid / 1e3
+let ratio_low = slope_low / slope_mid
+let ratio_high = slope_high / slope_mid
+meas dc level_low find difference at=-34.75u
+meas dc level_high find difference at=34.75u
+let swing_v = level_low - level_high
+echo "z_kohm = $&z_kohm"
+echo "gain_ratio = $&ratio_low"
+echo "gain_ratio = $&ratio_high"
+echo "swing_v = $&swing_v"
+.endc
+
+.end

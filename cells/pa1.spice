@@ -1,0 +1,24 @@
+.subckt pa1 inp inn outp outn ib vdd vss
+
+* bias
+xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10x the reference on each side, long for output resistance
+xmtp tailp ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.3
+xmtn tailn ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.3
+
+* cross-quad pair
+* lvt and wide, low overdrive keeps the tails 0.15 V up at ss_cold
+xm1a outn inp tailp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm1b outn inp tailp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm2a outp inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm2b outp inn tailn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* degeneration
+* carries no bias current, so it costs no headroom; linear to 60 mV at the input
+xrs tailp tailn vss sky130_fd_pr__res_high_po w=1 l=2
+
+* loads
+* gain near 3.2 with the degeneration
+xrp vdd outp vss sky130_fd_pr__res_high_po w=1 l=12
+xrn vdd outn vss sky130_fd_pr__res_high_po w=1 l=12
+.ends

@@ -1,0 +1,314 @@
+"""Figures of the receiver's testbenches, read from ngspice wrdata files."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# wrdata files
+
+def read_wrdata(path, traces):
+    """Return (x, [y1, y2, ...]) from a wrdata file that holds `traces` vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: waveform file is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number row: {line.strip()[:60]}") from None
+        if len(values) != 2 * traces:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * traces}")
+        rows.append(values)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: {len(rows)} rows, too short to measure")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    x = data[:, 0]
+    if np.any(np.diff(x) < 0):
+        raise MeasureError(f"{path}: sweep variable is not monotonic")
+    return x, [data[:, 2 * k + 1] for k in range(traces)]
+
+
+# transient
+
+def crossings(t, v, level, rising):
+    """Times at which v crosses level upward (rising) or downward, linearly interpolated."""
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def cycles(t, v, level):
+    """Whole cycles from one rising edge to the next: (start, end, high time)."""
+    rises = crossings(t, v, level, rising=True)
+    falls = crossings(t, v, level, rising=False)
+    result = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if len(inside) != 1:
+            raise MeasureError(f"cycle from {start * 1e9:.3f} ns has {len(inside)} falling edges")
+        result.append((start, end, inside[0] - start))
+    return result
+
+
+def duty_figures(t, v, vdd, start, stop, low=46.0, high=54.0):
+    """Per-cycle duty, frequency and settling of a clock waveform.
+
+    Cycles lying wholly in [start, stop] give the extremes of duty and the mean
+    frequency. settle is the start of the first cycle after which every cycle
+    of the record stays within [low, high] percent; it is the record's end when
+    the last cycle is out of that band.
+    """
+    every = cycles(t, v, vdd / 2)
+    window = [cycle for cycle in every if cycle[0] >= start and cycle[1] <= stop]
+    if len(window) < 2:
+        raise MeasureError(f"{len(window)} whole cycles between {start * 1e9:g} and {stop * 1e9:g} ns")
+    duty = [100 * high_time / (end - begin) for begin, end, high_time in window]
+    periods = [end - begin for begin, end, _ in window]
+
+    settle = None
+    for begin, end, high_time in every:
+        inside = low <= 100 * high_time / (end - begin) <= high
+        if not inside:
+            settle = None
+        elif settle is None:
+            settle = begin
+    if settle is None:
+        settle = t[-1]
+
+    return {
+        "duty_min_pct": min(duty),
+        "duty_max_pct": max(duty),
+        "freq_mhz": 1e-6 / np.mean(periods),
+        "settle_ns": settle * 1e9,
+        "cycles": len(window),
+    }
+
+
+def average(t, y, start, stop):
+    """Time average of y over [start, stop]."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {start * 1e9:g} and {stop * 1e9:g} ns")
+    return np.trapezoid(y[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+
+
+def peak_to_peak(t, y, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise MeasureError("no points in the window")
+    return float(np.max(y[inside]) - np.min(y[inside]))
+
+
+# small signal
+
+def _at_frequency(f, y, target):
+    if not f[0] <= target <= f[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the sweep {f[0]:g} to {f[-1]:g} Hz")
+    return float(np.interp(np.log10(target), np.log10(f), y))
+
+
+def transimpedance_figures(f, magnitude, midband=100e6, top=10e9):
+    """zt at midband, the first -3 dB crossing above it, peaking above it, and the bump below it.
+
+    The DC-restore loop's own bump lies below midband and is reported apart,
+    so it never counts as TIA peaking.
+    """
+    if np.any(magnitude <= 0):
+        raise MeasureError("transimpedance magnitude is zero or negative")
+    decibel = 20 * np.log10(magnitude)
+    zt = _at_frequency(f, decibel, midband)
+
+    above = f >= midband
+    relative = decibel[above] - zt
+    below_3db = np.nonzero(relative < -3)[0]
+    if len(below_3db) == 0:
+        raise MeasureError("no -3 dB crossing above midband in the sweep")
+    k = below_3db[0]
+    if k == 0:
+        raise MeasureError("response is already 3 dB down at midband")
+    fa, fb = np.log10(f[above][k - 1]), np.log10(f[above][k])
+    ra, rb = relative[k - 1], relative[k]
+    bandwidth = 10 ** (fa + (-3 - ra) * (fb - fa) / (rb - ra))
+
+    span = (f >= midband) & (f <= top)
+    peaking = max(0.0, float(np.max(decibel[span]) - zt))
+    low = f < midband
+    bump = float(np.max(decibel[low]) - zt) if np.any(low) else 0.0
+    return {"zt_dbohm": zt, "bw_mhz": bandwidth / 1e6, "peaking_db": peaking, "loop_bump_db": bump}
+
+
+def loop_figures(f, gain):
+    """Unity-gain frequency and phase margin of a loop gain T (negative feedback: 1 + T)."""
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise MeasureError("loop gain is zero somewhere in the sweep")
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below 1 at the start of the sweep")
+    falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if len(falls) == 0:
+        raise MeasureError("loop gain never falls through 1 in the sweep")
+    k = falls[0]
+    la, lb = np.log10(f[k]), np.log10(f[k + 1])
+    ma, mb = np.log10(magnitude[k]), np.log10(magnitude[k + 1])
+    crossing = la + (0 - ma) * (lb - la) / (mb - ma)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    # the loop integrates, so its phase starts near -90 degrees; fold the start into (-180, 180]
+    phase -= 360 * np.round(phase[0] / 360)
+    phase_at = np.interp(crossing, np.log10(f), phase)
+    margin = (180 + phase_at + 180) % 360 - 180
+    return {"ugf_mhz": 10 ** crossing / 1e6, "pm_deg": margin}
+
+
+def integrated_noise(f, density):
+    """Square root of the integral of a noise density (V/sqrt(Hz)) over the sweep."""
+    if np.any(density < 0):
+        raise MeasureError("negative noise density")
+    return math.sqrt(np.trapezoid(density ** 2, f))
+
+
+def input_referred_noise(f, density, f_gain, gain, midband=100e6):
+    """Output noise integrated over the sweep, over the transimpedance at midband, in A rms."""
+    zt = _at_frequency(f_gain, np.abs(gain), midband)
+    if zt <= 0:
+        raise MeasureError("transimpedance at midband is zero")
+    return integrated_noise(f, density) / zt
+
+
+def offset_figures(current, clock, vdd):
+    """Input current, as a step from the held operating point, at which the clock changes state."""
+    level = vdd / 2
+    side = clock > level
+    changes = np.nonzero(side[:-1] != side[1:])[0]
+    if len(changes) == 0:
+        raise MeasureError("the clock never changes state in the input sweep")
+    if len(changes) > 1:
+        raise MeasureError(f"the clock changes state {len(changes)} times in the input sweep")
+    k = changes[0]
+    i0, i1 = current[k], current[k + 1]
+    v0, v1 = clock[k], clock[k + 1]
+    return i0 + (level - v0) * (i1 - i0) / (v1 - v0)
+
+
+def loop_offset(current, difference):
+    """Input-referred share of the offset left by the loop: V(pap, pan) at the held point over Z.
+
+    Light pulls pap below pan, so Z is the negative slope of the difference
+    against the input current, taken at the held point (a step of zero).
+    """
+    if not current[0] < 0 < current[-1]:
+        raise MeasureError("the input sweep does not straddle the held point")
+    k = np.searchsorted(current, 0.0)
+    slope = (difference[k] - difference[k - 1]) / (current[k] - current[k - 1])
+    if slope >= 0:
+        raise MeasureError("V(pap, pan) does not fall as the input current rises")
+    return float(np.interp(0.0, current, difference)) / -slope
+
+
+def bandwidth_error_pct(model, extracted):
+    """Size of the model's bandwidth error against the extracted transistors, in percent.
+
+    A magnitude, so that a model far below the transistors fails a maximum as
+    surely as one far above them.
+    """
+    if extracted <= 0 or model <= 0:
+        raise MeasureError(f"bandwidths must be positive (model {model:g}, extracted {extracted:g})")
+    return 100 * abs(model - extracted) / extracted
+
+
+# testbench entry points
+
+def _environment(name, default=None):
+    value = os.environ.get(name, default)
+    if value is None:
+        raise MeasureError(f"environment variable {name} is not set")
+    return value
+
+
+def _print(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_duty(folder):
+    vdd = float(_environment("SIGNOFF_VDD"))
+    t, (clock, supply_current, pap, pan) = read_wrdata(folder / "duty.dat", 4)
+    figures = duty_figures(t, clock, vdd, 500e-9, 700e-9)
+    _print({
+        "duty_pct": figures["duty_min_pct"],
+    })
+    _print({
+        "duty_pct": figures["duty_max_pct"],
+        "freq_mhz": figures["freq_mhz"],
+        "settle_ns": figures["settle_ns"],
+        "power_mw": 1e3 * vdd * -average(t, supply_current, 500e-9, 700e-9),
+        "swing_mv": 1e3 * peak_to_peak(t, pap - pan, 500e-9, 700e-9),
+    })
+
+
+def run_tia_ac(folder):
+    f, (magnitude,) = read_wrdata(folder / "tia_ac.dat", 1)
+    _print(transimpedance_figures(f, magnitude))
+
+
+def run_loop(folder):
+    f, (real, imaginary) = read_wrdata(folder / "loop.dat", 2)
+    _print(loop_figures(f, real + 1j * imaginary))
+
+
+def run_noise(folder):
+    f, (density,) = read_wrdata(folder / "noise.dat", 1)
+    f_gain, (gain,) = read_wrdata(folder / "gain.dat", 1)
+    _print({"irn_ua": 1e6 * input_referred_noise(f, density, f_gain, gain)})
+
+
+def run_offset(folder):
+    vdd = float(_environment("SIGNOFF_VDD"))
+    _, (step, clock, difference) = read_wrdata(folder / "offset.dat", 3)
+    offset = offset_figures(step, clock, vdd)
+    loop_share = loop_offset(step, difference)
+    _print({
+        "offset_ua": 1e6 * offset,
+        "loop_share_ua": 1e6 * loop_share,
+        "d2s_share_ua": 1e6 * (offset - loop_share),
+    })
+
+
+BENCHES = {"duty": run_duty, "tia_ac": run_tia_ac, "loop": run_loop, "noise": run_noise, "offset": run_offset}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print a testbench's figures as name = number")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    try:
+        folder = Path(arguments.folder or _environment("SIGNOFF_DIR"))
+        BENCHES[arguments.bench](folder)
+    except MeasureError as error:
+        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

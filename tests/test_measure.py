@@ -1,0 +1,280 @@
+import math
+
+import numpy as np
+import pytest
+
+from shoal import measure
+from shoal.measure import MeasureError
+
+PERIOD = 4e-9
+VDD = 1.8
+
+
+def clock(duties, edge=50e-12, start=0.1e-9, step=5e-12, vdd=VDD):
+    """A trapezoid clock, one cycle a duty (in percent), each cycle starting with a rising edge."""
+    times, values = [start - PERIOD / 4], [0.0]
+    t = start
+    for duty in duties:
+        high = PERIOD * duty / 100
+        # each edge is centred on its crossing of vdd/2
+        times += [t - edge / 2, t + edge / 2, t + high - edge / 2, t + high + edge / 2]
+        values += [0.0, vdd, vdd, 0.0]
+        t += PERIOD
+    times += [t - edge / 2, t + edge / 2, t + PERIOD / 4]
+    values += [0.0, vdd, vdd]
+    grid = np.arange(times[0], times[-1], step)
+    return grid, np.interp(grid, times, values)
+
+
+# wrdata files
+
+def write(path, columns):
+    rows = np.column_stack(columns)
+    np.savetxt(path, rows)
+    return path
+
+
+def test_reads_pairs_of_columns(tmp_path):
+    x = np.linspace(0, 1, 5)
+    path = write(tmp_path / "a.dat", [x, x * 2, x, x * 3])
+    read_x, (first, second) = measure.read_wrdata(path, 2)
+    assert np.allclose(read_x, x)
+    assert np.allclose(first, 2 * x)
+    assert np.allclose(second, 3 * x)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_wrdata(tmp_path / "none.dat", 1)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "bad.dat"
+    path.write_text(" 0 1\n 1 2\n 2 Error: no such vector\n 3 4\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.read_wrdata(path, 1)
+
+
+def test_wrong_column_count_fails(tmp_path):
+    x = np.linspace(0, 1, 5)
+    path = write(tmp_path / "a.dat", [x, x])
+    with pytest.raises(MeasureError, match="columns"):
+        measure.read_wrdata(path, 2)
+
+
+def test_empty_and_nan_waveforms_fail(tmp_path):
+    empty = tmp_path / "empty.dat"
+    empty.write_text("")
+    with pytest.raises(MeasureError, match="too short"):
+        measure.read_wrdata(empty, 1)
+    x = np.linspace(0, 1, 5)
+    y = x.copy()
+    y[2] = np.nan
+    with pytest.raises(MeasureError, match="nan"):
+        measure.read_wrdata(write(tmp_path / "nan.dat", [x, y]), 1)
+
+
+def test_command_fails_on_missing_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["duty", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+# duty
+
+@pytest.mark.parametrize("duty", [40.0, 50.0, 60.0])
+def test_duty_of_known_clock(duty):
+    t, v = clock([duty] * 10)
+    figures = measure.duty_figures(t, v, VDD, 0, 40e-9)
+    assert figures["duty_min_pct"] == pytest.approx(duty, abs=0.05)
+    assert figures["duty_max_pct"] == pytest.approx(duty, abs=0.05)
+    assert figures["freq_mhz"] == pytest.approx(250, rel=1e-3)
+
+
+def test_inverted_clock_reads_the_complement():
+    # a swapped edge turns 40% into 60%
+    t, v = clock([40.0] * 10)
+    figures = measure.duty_figures(t, VDD - v, VDD, 0, 40e-9)
+    assert figures["duty_min_pct"] == pytest.approx(60, abs=0.05)
+
+
+def test_half_frequency_reads_half():
+    t, v = clock([50.0] * 10)
+    figures = measure.duty_figures(t / 2, v, VDD, 0, 20e-9)
+    assert figures["freq_mhz"] == pytest.approx(500, rel=1e-3)
+    figures = measure.duty_figures(t * 2, v, VDD, 0, 80e-9)
+    assert figures["freq_mhz"] == pytest.approx(125, rel=1e-3)
+
+
+@pytest.mark.parametrize("duties", [[48, 52, 47, 50], [50, 47, 52, 48]])
+def test_duty_extremes_in_either_order(duties):
+    t, v = clock(duties)
+    figures = measure.duty_figures(t, v, VDD, 0, 20e-9)
+    assert figures["duty_min_pct"] == pytest.approx(47, abs=0.05)
+    assert figures["duty_max_pct"] == pytest.approx(52, abs=0.05)
+
+
+def test_only_whole_cycles_in_the_window_count():
+    t, v = clock([30, 50, 50, 50, 70])
+    figures = measure.duty_figures(t, v, VDD, 4e-9, 16.2e-9)
+    assert figures["cycles"] == 3
+    assert figures["duty_min_pct"] == pytest.approx(50, abs=0.05)
+    assert figures["duty_max_pct"] == pytest.approx(50, abs=0.05)
+
+
+def test_settle_is_the_start_of_the_last_good_run():
+    t, v = clock([30, 44, 50, 56, 49, 51, 50, 50])
+    figures = measure.duty_figures(t, v, VDD, 16e-9, 32.2e-9)
+    assert figures["settle_ns"] == pytest.approx(16.1, abs=0.01)
+
+
+def test_settle_is_the_record_end_when_the_last_cycle_is_bad():
+    t, v = clock([50, 50, 50, 60])
+    figures = measure.duty_figures(t, v, VDD, 0, 12.2e-9)
+    assert figures["settle_ns"] == pytest.approx(t[-1] * 1e9)
+
+
+def test_no_clock_fails():
+    t = np.linspace(0, 100e-9, 1000)
+    with pytest.raises(MeasureError, match="whole cycles"):
+        measure.duty_figures(t, np.full_like(t, 0.3), VDD, 0, 100e-9)
+
+
+def test_average_power():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.where(t < 5e-9, -1e-3, -3e-3)
+    assert measure.average(t, current, 0, 10e-9) == pytest.approx(-2e-3, rel=1e-3)
+    assert measure.average(t, current, 6e-9, 10e-9) == pytest.approx(-3e-3, rel=1e-6)
+
+
+# transimpedance
+
+FREQUENCY = np.logspace(5, 10.3, 1200)
+
+
+def bump(f, centre, height_db, width_decades=0.15):
+    return 10 ** (height_db / 20 * np.exp(-((np.log10(f / centre) / width_decades) ** 2)))
+
+
+def butterworth(f, corner):
+    return 1 / np.sqrt(1 + (f / corner) ** 4)
+
+
+def test_peaking_ignores_the_loop_bump():
+    # a 1.5 dB loop bump at 10 MHz and 0.5 dB of TIA peaking at 700 MHz read 0.5 dB
+    magnitude = 1500 * bump(FREQUENCY, 10e6, 1.5) * bump(FREQUENCY, 700e6, 0.5) * butterworth(FREQUENCY, 5e9)
+    figures = measure.transimpedance_figures(FREQUENCY, magnitude)
+    assert figures["peaking_db"] == pytest.approx(0.5, abs=0.02)
+    assert figures["loop_bump_db"] == pytest.approx(1.5, abs=0.02)
+    assert figures["zt_dbohm"] == pytest.approx(20 * math.log10(1500), abs=0.01)
+
+
+def test_bandwidth_of_a_known_response():
+    magnitude = 1500 * butterworth(FREQUENCY, 1e9)
+    figures = measure.transimpedance_figures(FREQUENCY, magnitude)
+    # 3 dB below the value at 100 MHz, solved for a second-order Butterworth
+    reference = 1 / math.sqrt(1 + 0.1 ** 4)
+    expected = 1e9 * ((1 / (reference ** 2 * 10 ** -0.3) - 1) ** 0.25)
+    assert figures["bw_mhz"] == pytest.approx(expected / 1e6, rel=5e-3)
+    assert figures["peaking_db"] == pytest.approx(0, abs=1e-3)
+
+
+def test_flat_response_fails_for_want_of_a_crossing():
+    with pytest.raises(MeasureError, match="-3 dB"):
+        measure.transimpedance_figures(FREQUENCY, np.full_like(FREQUENCY, 1500))
+
+
+def test_sweep_that_misses_midband_fails():
+    f = np.logspace(9, 10, 100)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.transimpedance_figures(f, butterworth(f, 3e9))
+
+
+# loop
+
+def test_loop_of_a_known_integrator_and_pole():
+    f = np.logspace(3, 9, 2000)
+    s = 2j * np.pi * f
+    unity, pole = 3.2e6, 10e6
+    # T = K / (s (1 + s/p)); K set so that |T| = 1 at the unity-gain frequency
+    w = 2 * np.pi * unity
+    gain_constant = w * math.sqrt(1 + (unity / pole) ** 2)
+    loop_gain = gain_constant / (s * (1 + s / (2 * np.pi * pole)))
+    figures = measure.loop_figures(f, loop_gain)
+    assert figures["ugf_mhz"] == pytest.approx(3.2, rel=2e-3)
+    expected_margin = 90 - math.degrees(math.atan(unity / pole))
+    assert figures["pm_deg"] == pytest.approx(expected_margin, abs=0.2)
+
+
+def test_loop_with_the_wrong_sign_reads_a_different_margin():
+    f = np.logspace(3, 9, 2000)
+    s = 2j * np.pi * f
+    loop_gain = 2 * np.pi * 3e6 / s
+    assert measure.loop_figures(f, loop_gain)["pm_deg"] == pytest.approx(90, abs=0.2)
+    assert measure.loop_figures(f, -loop_gain)["pm_deg"] == pytest.approx(-90, abs=0.2)
+
+
+def test_loop_below_unity_fails():
+    f = np.logspace(3, 9, 100)
+    with pytest.raises(MeasureError, match="below 1"):
+        measure.loop_figures(f, 0.5 / (1 + 1j * f / 1e6))
+
+
+# noise
+
+def test_white_noise_over_a_flat_gain():
+    f = np.logspace(4, 9, 500)
+    density = np.full_like(f, 1e-6)
+    gain = np.full_like(f, 1.5e4)
+    expected = math.sqrt(1e-12 * (1e9 - 1e4)) / 1.5e4
+    assert measure.input_referred_noise(f, density, f, gain) == pytest.approx(expected, rel=1e-6)
+
+
+def test_noise_is_referred_at_midband():
+    f = np.logspace(4, 9, 500)
+    density = np.full_like(f, 1e-6)
+    gain = np.where(f < 50e6, 3e4, 1.5e4)
+    expected = math.sqrt(1e-12 * (1e9 - 1e4)) / 1.5e4
+    assert measure.input_referred_noise(f, density, f, gain) == pytest.approx(expected, rel=1e-6)
+
+
+# offset
+
+def test_offset_of_a_known_switch():
+    step = np.linspace(-5e-6, 5e-6, 1001)
+    clock_level = np.where(step < 0.3e-6, 0.0, VDD)
+    assert measure.offset_figures(step, clock_level, VDD) == pytest.approx(0.3e-6, abs=1e-8)
+    assert measure.offset_figures(step, VDD - clock_level, VDD) == pytest.approx(0.3e-6, abs=1e-8)
+
+
+def test_offset_with_two_switches_fails():
+    step = np.linspace(-5e-6, 5e-6, 1001)
+    clock_level = np.where(np.abs(step) < 1e-6, VDD, 0.0)
+    with pytest.raises(MeasureError, match="2 times"):
+        measure.offset_figures(step, clock_level, VDD)
+
+
+def test_offset_without_a_switch_fails():
+    step = np.linspace(-5e-6, 5e-6, 101)
+    with pytest.raises(MeasureError, match="never"):
+        measure.offset_figures(step, np.zeros_like(step), VDD)
+
+
+def test_loop_share_uses_the_slope_and_its_sign():
+    step = np.linspace(-5e-6, 5e-6, 1001)
+    difference = 3e-3 - 1.5e4 * step
+    assert measure.loop_offset(step, difference) == pytest.approx(0.2e-6, rel=1e-6)
+    with pytest.raises(MeasureError, match="does not fall"):
+        measure.loop_offset(step, -difference)
+
+
+# model agreement
+
+@pytest.mark.parametrize("model, extracted, error", [(700e6, 1000e6, 30), (1300e6, 1000e6, 30), (950e6, 1000e6, 5)])
+def test_bandwidth_error_is_a_magnitude(model, extracted, error):
+    assert measure.bandwidth_error_pct(model, extracted) == pytest.approx(error)
+
+
+def test_bandwidth_error_needs_positive_bandwidths():
+    with pytest.raises(MeasureError, match="positive"):
+        measure.bandwidth_error_pct(700e6, 0)
