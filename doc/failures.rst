@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built at the schematic level, with its cause and its fix.
+Each entry is a failure met while the first cut was built, with its cause and its fix. Every figure is from the schematic, in `signoff sim` runs of the block testbenches in benches/ (tia_pair_ac, dcr_open, dcr_floor, d2s_skew, d2s_offset, pa_linearity, offset) at the corner named, or at tt where none is.
 
 TIA over-damped with no room for the MIM
 -----------------------------------------

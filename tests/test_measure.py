@@ -169,6 +169,13 @@ def test_peaking_ignores_the_loop_bump():
     assert figures["zt_dbohm"] == pytest.approx(20 * math.log10(1500), abs=0.01)
 
 
+@pytest.mark.parametrize("first, second", [(0.5, 0.3), (0.3, 0.5)])
+def test_peaking_is_the_larger_bump_in_either_order(first, second):
+    magnitude = 1500 * bump(FREQUENCY, 400e6, first) * bump(FREQUENCY, 2e9, second) * butterworth(FREQUENCY, 8e9)
+    figures = measure.transimpedance_figures(FREQUENCY, magnitude)
+    assert figures["peaking_db"] == pytest.approx(0.5, abs=0.02)
+
+
 def test_bandwidth_of_a_known_response():
     magnitude = 1500 * butterworth(FREQUENCY, 1e9)
     figures = measure.transimpedance_figures(FREQUENCY, magnitude)
