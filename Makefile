@@ -14,8 +14,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 receiver: setup
-	signoff sim signoff/shoal_rx.toml duty --corner $(CORNER) --at iph=10.6u
-	signoff sim signoff/shoal_rx.toml duty --corner $(CORNER) --at iph=42.5u
+	signoff sim signoff/shoal_rx.toml duty --corner $(CORNER)
 
 sizing: setup
 	$(PYTHON) -m shoal.sizing
