@@ -12,7 +12,7 @@ xinv slice vss vss vdd vdd clk sky130_fd_sc_hd__inv_4
 xdcr pan pap sink ib_dcr vdd vss dcr
 
 * estimated wire loads
-* 0.1 fF/um of metal 2, from a floor plan of about 60 by 80 um
+* 0.1 fF/um of metal 2 over assumed runs of 20 to 80 um
 cw_in in vss 3f
 cw_sink sink vss 2f
 cw_tia tia vss 3f
