@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup receiver test pytest signoff sizing clean
+.PHONY: setup receiver test pytest signoff sizing layout clean
 
 setup: $(VENV)/ready
 
@@ -19,10 +19,13 @@ receiver: setup
 sizing: setup
 	$(PYTHON) -m shoal.sizing
 
+layout: setup
+	$(PYTHON) layout/draw.py build/gds
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -22,6 +22,8 @@ vsink sink 0 0.8
 
 .control
 set num_threads=1
+save pap pan xpa1.tailp xpa1.tailn
+save @m.xpa1.xmtp.msky130_fd_pr__nfet_01v8[vdsat] @m.xpa1.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 dc iin -40u 40u 0.25u
 let difference = v(pap) - v(pan)
 let slope = deriv(difference)
@@ -38,6 +40,18 @@ echo "z_kohm = $&z_kohm"
 echo "gain_ratio = $&ratio_low"
 echo "gain_ratio = $&ratio_high"
 echo "swing_v = $&swing_v"
+
+* pa1 tail sources, drain voltage over vdsat at both ends of the swing
+let margin_p = v(xpa1.tailp) - @m.xpa1.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_n = v(xpa1.tailn) - @m.xpa1.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
+meas dc margin_p_low find margin_p at=-34.75u
+meas dc margin_n_low find margin_n at=-34.75u
+meas dc margin_p_high find margin_p at=34.75u
+meas dc margin_n_high find margin_n at=34.75u
+let tail_margin_low = min(margin_p_low, margin_n_low)
+let tail_margin_high = min(margin_p_high, margin_n_high)
+echo "tail_margin_v = $&tail_margin_low"
+echo "tail_margin_v = $&tail_margin_high"
 .endc
 
 .end

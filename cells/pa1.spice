@@ -1,10 +1,10 @@
 .subckt pa1 inp inn outp outn ib vdd vss
 
 * bias
-xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 10x the reference on each side, long for output resistance
-xmtp tailp ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.3
-xmtn tailn ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.3
+xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* 10x the reference on each side, near weak inversion so the tails stay saturated at ss_cold
+xmtp tailp ib vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+xmtn tailn ib vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * cross-quad pair
 * lvt and wide, low overdrive keeps the tails 0.15 V up at ss_cold

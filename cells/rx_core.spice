@@ -15,8 +15,9 @@ xdcr pan pap sink ib_dcr vdd vss dcr
 * 0.1 fF/um of metal 2 over assumed runs of 20 to 80 um
 cw_in in vss 3f
 cw_sink sink vss 2f
-cw_tia tia vss 3f
-cw_ref ref vss 3f
+* tia and ref are extracted inside tia_pair and pa1; 1 fF is the joint between the two
+cw_tia tia vss 1f
+cw_ref ref vss 1f
 cw_s1p s1p vss 4f
 cw_s1n s1n vss 4f
 cw_pap pap vss 8f

@@ -104,6 +104,43 @@ def duty_figures(t, v, vdd, start, stop, low=46.0, high=54.0):
     }
 
 
+def recovery_figures(t, v, vdd, event, low=46.0, high=54.0):
+    """Recovery of a clock after an event at time `event` (light back, or a step in light).
+
+    recovery is the time from the event to the start of the first whole cycle
+    after which every cycle of the record has one falling edge and a duty
+    within [low, high] percent, or zero where no cycle after the event leaves
+    that band. gap is the longest time after the event without an edge of
+    either sense, counted up to the record's end.
+    """
+    level = vdd / 2
+    rises = crossings(t, v, level, rising=True)
+    falls = crossings(t, v, level, rising=False)
+    if not t[0] < event < t[-1]:
+        raise MeasureError(f"event at {event * 1e9:g} ns lies outside the record")
+    if np.count_nonzero(rises > event) < 2:
+        raise MeasureError(f"fewer than two rising edges after {event * 1e9:g} ns")
+
+    settle = None
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        good = len(inside) == 1 and low <= 100 * (inside[0] - start) / (end - start) <= high
+        if not good:
+            settle = None
+        elif settle is None:
+            settle = start
+    if settle is None:
+        settle = t[-1]
+
+    edges = np.sort(np.concatenate([rises, falls]))
+    after = edges[edges > event]
+    marks = np.concatenate([[event], after, [t[-1]]])
+    return {
+        "recovery_ns": max(0.0, settle - event) * 1e9,
+        "gap_ns": float(np.max(np.diff(marks))) * 1e9,
+    }
+
+
 def average(t, y, start, stop):
     """Time average of y over [start, stop]."""
     inside = (t >= start) & (t <= stop)
@@ -293,7 +330,27 @@ def run_offset(folder):
     })
 
 
-BENCHES = {"duty": run_duty, "tia_ac": run_tia_ac, "loop": run_loop, "noise": run_noise, "offset": run_offset}
+# light returns at 800 ns after 300 ns of darkness, and steps from 10.6 to 42.5 uA at 500 ns
+LIGHT_BACK = 800e-9
+LIGHT_STEP = 500e-9
+
+
+def run_light(folder, event):
+    vdd = float(_environment("SIGNOFF_VDD"))
+    t, (clock,) = read_wrdata(folder / "light.dat", 1)
+    _print(recovery_figures(t, clock, vdd, event))
+
+
+def run_light_loss(folder):
+    run_light(folder, LIGHT_BACK)
+
+
+def run_light_step(folder):
+    run_light(folder, LIGHT_STEP)
+
+
+BENCHES = {"duty": run_duty, "tia_ac": run_tia_ac, "loop": run_loop, "noise": run_noise, "offset": run_offset,
+           "light_loss": run_light_loss, "light_step": run_light_step}
 
 
 def main(argv=None):

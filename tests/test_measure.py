@@ -140,6 +140,56 @@ def test_no_clock_fails():
         measure.duty_figures(t, np.full_like(t, 0.3), VDD, 0, 100e-9)
 
 
+# recovery after a loss of light or a step
+
+def test_recovery_from_the_event_to_the_first_good_cycle():
+    # cycles start at 0.1 + 4k ns; the event falls inside cycle 3 and cycles 3 to 5 are bad
+    t, v = clock([50, 50, 50, 70, 40, 58, 50, 51, 49, 50])
+    figures = measure.recovery_figures(t, v, VDD, 13e-9)
+    assert figures["recovery_ns"] == pytest.approx(24.1 - 13, abs=0.01)
+
+
+def test_recovery_is_zero_when_the_duty_holds():
+    t, v = clock([50, 52, 48, 50, 50, 50])
+    assert measure.recovery_figures(t, v, VDD, 9e-9)["recovery_ns"] == 0
+
+
+def test_recovery_of_an_inverted_clock_starts_at_a_rising_edge():
+    # a swapped edge moves every cycle start by the high time
+    t, v = clock([50, 50, 80, 50, 50, 50, 50])
+    assert measure.recovery_figures(t, v, VDD, 5e-9)["recovery_ns"] == pytest.approx(12.1 - 5, abs=0.01)
+    inverted = measure.recovery_figures(t, VDD - v, VDD, 5e-9)["recovery_ns"]
+    assert inverted == pytest.approx(12.1 + 2 - 5, abs=0.01)
+
+
+def test_recovery_is_the_record_end_when_the_last_cycle_is_bad():
+    t, v = clock([50, 50, 50, 50, 62])
+    assert measure.recovery_figures(t, v, VDD, 5e-9)["recovery_ns"] == pytest.approx(t[-1] * 1e9 - 5)
+
+
+def test_gap_of_a_stopped_clock():
+    t, v = clock([50] * 10)
+    stopped = (t > 10.2e-9) & (t < 26.2e-9)
+    v = np.where(stopped, 0.0, v)
+    # edges at 8.1 (rise) and 10.1 (fall), then none until the rise at 28.1 ns
+    figures = measure.recovery_figures(t, v, VDD, 11e-9)
+    assert figures["gap_ns"] == pytest.approx(28.1 - 11, abs=0.01)
+
+
+def test_gap_of_a_running_clock_is_half_its_period():
+    t, v = clock([50] * 10)
+    assert measure.recovery_figures(t, v, VDD, 9e-9)["gap_ns"] == pytest.approx(2, abs=0.01)
+    assert measure.recovery_figures(t * 2, v, VDD, 18e-9)["gap_ns"] == pytest.approx(4, abs=0.01)
+
+
+def test_recovery_without_a_clock_after_the_event_fails():
+    t, v = clock([50] * 5)
+    with pytest.raises(MeasureError, match="rising edges"):
+        measure.recovery_figures(t, np.where(t > 6e-9, 0.0, v), VDD, 8e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.recovery_figures(t, v, VDD, 1e-6)
+
+
 def test_average_power():
     t = np.linspace(0, 10e-9, 1001)
     current = np.where(t < 5e-9, -1e-3, -3e-3)
