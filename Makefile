@@ -4,7 +4,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup receiver test pytest signoff sizing layout clean
+# crossings, run once outside CI: make -j4 crossings
+SIGNOFF_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+CROSSING_CORNERS := ff_hot_hv ss_hot_plow ss_cold_plow ff_cold_phigh ff_hot_phigh
+BLOCK_BENCHES := tia_pair_ac pa_linearity dcr_open dcr_floor d2s_skew
+RECEIVER_BENCHES := duty loop tia_ac light_loss light_step
+
+.PHONY: setup receiver test pytest signoff sizing layout crossings clean
 
 setup: $(VENV)/ready
 
@@ -21,6 +27,19 @@ sizing: setup
 
 layout: setup
 	$(PYTHON) layout/draw.py build/gds
+
+crossings: setup layout
+	rm -rf build/crossings
+	$(MAKE) $(CROSSING_CORNERS:%=build/crossings/blocks/%/spec/table.md) \
+	  $(SIGNOFF_CORNERS:%=build/crossings/receiver/%/spec/table.md) \
+	  $(CROSSING_CORNERS:%=build/crossings/receiver/%/spec/table.md)
+	$(PYTHON) -m shoal.crossings build/crossings doc/crossings.rst
+
+build/crossings/blocks/%/spec/table.md:
+	signoff sim benches/crossings_blocks.toml $(BLOCK_BENCHES) --corner $* --samples 0 -j 2 --out build/crossings/blocks/$*
+
+build/crossings/receiver/%/spec/table.md:
+	signoff sim benches/crossings_rx.toml $(RECEIVER_BENCHES) --corner $* --samples 0 -j 2 --out build/crossings/receiver/$*
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
