@@ -24,11 +24,13 @@ xdut in sink clk ib_pa1 ib_pa2 ib_dcr ib_d2s vdd 0 rx_core
 cload clk 0 50f
 
 * operating point held by the testbench
-* The servo sets vctl from the sink current (10 MOhm, so the sink misses iph by a
-* few tens of nA) through an inductor that is open at every frequency of the
-* sweep. The loop is then measured at the point it is meant to hold, even when
-* its sign is wrong and the closed loop would rail.
-bservo servo 0 v={0.8 + 1e7*iph} - 1e7*i(vsink)
+* The servo sets vctl from the sink current (10 MOhm at the centre, so the sink
+* misses iph by a few tens of nA) through an inductor that is open at every
+* frequency of the sweep. The loop is then measured at the point it is meant to
+* hold, even when its sign is wrong and the closed loop would rail. The tanh keeps
+* the servo between 0 and 1.6 V, because an unbounded one starts Newton hundreds
+* of volts away.
+bservo servo 0 v=0.8 + 0.8*tanh(1.25e7*({iph} - i(vsink)))
 lservo servo xdut.xdcr.vctl 1e9
 
 .include ../cells/rx_core.spice

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and its fix. Every figure is from the schematic, in `signoff sim` runs of the block testbenches in benches/ (tia_pair_ac, dcr_open, dcr_floor, d2s_skew, d2s_offset, pa_linearity, offset) at the corner named, or at tt where none is.
+Each entry is a failure met in design, with its cause and its fix. The entries up to the offset testbench were met while the first cut was built, and the later ones while its margins were repaired and the core was drawn. Every figure is from `signoff sim` runs of the testbenches in benches/ at the corner named, or at tt where none is, and is from the schematic unless the entry says extracted.
 
 TIA over-damped with no room for the MIM
 -----------------------------------------
@@ -59,3 +59,58 @@ Offset testbench too slow in a DC sweep
 ---------------------------------------
 
 The offset testbench first swept the input current at DC after cutting the loop. The open loop rails vctl, and ngspice then needed gmin stepping at every one of 1000 points, about 2 CPU-minutes a sample. The testbench now ramps the input slowly in a transient (2 uA/us), which takes seconds a sample and errs by a few pA.
+
+pa1 tail sources in triode
+--------------------------
+
+pa1's tail sources (w=20, l=1) ran at a vdsat of 0.17 to 0.22 V, but the tail node sits only 0.10 V above ground at ss_cold and 0.15 V at ss_hot, because it is the TIA trip point less the pair's Vgs. The tails were in triode at four of five corners and carried 75 uA instead of 100 at ss_cold (pa_linearity with an operating-point print). The tails and their reference are now 8 times wider (w=160, nf=16) and run near weak inversion, where vdsat is 0.074 V at ss_cold. The tail stays 0.018 V above vdsat there at rest, and pa_linearity prints the margin at both ends of the largest swing (-0.017 to +0.033 V at ss_cold, 0.001 to 0.057 V at ss_hot). The end of the swing at ss_cold still touches the triode edge, because Z is highest there, and that share belongs to the Z spread over corners.
+
+Loop testbench blind to a wrong loop sign
+-----------------------------------------
+
+The loop testbench found its operating point with the loop closed. With the OTA inputs swapped in a scratch copy the loop is positive, the operating point rails vctl, the loop gain at the start of the sweep is below 1, and the measurement stops with an error instead of a figure. A phase margin row can't fail on a run that gives no value. The testbench now sets vctl at DC with a servo from the sink current (10 MOhm, so the sink misses iph by tens of nA) through a 1 GH inductor that is open over the sweep. The loop is then measured at the point it is meant to hold. The nominal figures at tt moved by less than 1% (3.51 and 4.79 MHz, 78.1 and 73.8 deg), and the swapped OTA reads -102 to -106 deg.
+
+Dummy gate contacts against the taps
+------------------------------------
+
+The first tia_pair layout placed the substrate taps right beside the inverter rows, and the poly contacts that tie the dummy gates down came 0.14 um from the tap diffusion. Magic flagged licon.14 and licon.9 with psdm.5a, because a poly contact needs 0.235 um to a p-tap. Every tap now sits 0.65 um from its row edge.
+
+nsdm slivers between diffusion islands
+--------------------------------------
+
+pa1's rows are separate diffusion islands 0.27 to 0.5 um apart, each with its own nsdm. KLayout flagged the gaps between them (nsdm.1, under 0.38 um). One nsdm now covers each whole row.
+
+pa1 output wiring
+-----------------
+
+The first drawn pa1 reached 1195 MHz extracted at tt against 1519 MHz on the schematic, because the output routes ran long and close (about 6 fF each). Shorter, wider-spaced output routes brought it to 1321 MHz.
+
+OTA slew limit that wider cascodes can't lift
+---------------------------------------------
+
+The folded-cascode OTA can put no more than 2 I_top - I_tail into vctl, about 20 to 25 uA, because the collapsed side's pair device takes no more than its own top source. Acquisition after power-up ran at about 1.7 V/us into the 20 pF integrator, and widening the cascodes did not change it. A separate slew-boost pair with a dead zone now adds 57 to 122 uA at 0.3 V of averaged error (dcr_boost at every corner) and is off at lock.
+
+Boost threshold against the ripple
+----------------------------------
+
+With the boost pair on the RC-averaged inputs directly, the 250 MHz ripple at 42.5 uA (62 mV peak at ss_hot, 117 mV at ss_cold) forced a 0.15 to 0.2 V threshold, which did nothing for start-up at 10.6 uA. A further 100 kOhm and 20 fF in front of the boost pair cut its ripple to 7 to 12 mV (dcr_ripple), and the threshold is now 77 to 101 mV.
+
+Floor follower leaking into the OTA output
+------------------------------------------
+
+Once the output mirror had its headroom, the subthreshold leak of the floor's source follower limited the footroom instead (0.051 to 0.086 V, and 0.033 V at tt with its source at the intended 2 uA). A weaker follower made the floor take 411 to 832 ns to reach its level, or never reach it. The follower was replaced by a floor that compares a 4 times copy of the sink with a 2 uA source and mirrors the shortfall into vctl, and which puts nothing into vctl above its level.
+
+Floor defeated by the boost's dead zone
+---------------------------------------
+
+The first comparing floor pulled on the boost's up node, so it had to overcome the boost's own dead zone. A negative averaged error of 20 to 30 mV defeated it, and vctl sat at 0.06 to 0.14 V. The floor now has its own 40 times output mirror.
+
+Average pole against the real source
+------------------------------------
+
+With pa2's poly loads as the source in place of 3 kOhm, the RC average's pole fell to 23.4 MHz at ss_hot, and the boost's gate branch took it to 20.6 MHz, against a 25 MHz row. The average is now 8 kOhm and 64 fF a side (27.4 MHz at ss_hot).
+
+Loop servo started far from its point
+-------------------------------------
+
+The first servo of the loop testbench was linear, so at the start of Newton's iteration it asked for 0.8 V plus 10 MOhm times iph, 426 V at 42.5 uA. The operating point then depended on the iteration's luck and failed at 7 of 10 points with the repaired dcr. The servo is now bounded with a tanh between 0 and 1.6 V and converges at every point, with the same figures where both converged.
