@@ -22,5 +22,9 @@ cw_s1p s1p vss 4f
 cw_s1n s1n vss 4f
 cw_pap pap vss 8f
 cw_pan pan vss 8f
-cw_slice slice vss 3f
+* slice and clk also carry what the kit inverter's netlist leaves out, its own wiring
+* (about 1 fF at A) and its drain junctions and wiring (about 4 fF at Y), as extracted
+* from its layout with Magic
+cw_slice slice vss 4f
+cw_clk clk vss 7f
 .ends

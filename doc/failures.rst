@@ -33,22 +33,22 @@ The folded cascode's top sources first ran at 0.19 V of Vsd against 0.195 V of V
 vctl floor leaking into the OTA output
 --------------------------------------
 
-With the floor set to the vctl of a 3 uA sink current, only 0.16 V under vctl at 10.6 uA, the follower's subthreshold conductance cut the OTA gain to 48 dB. The floor now sits at the vctl of a 0.5 uA sink current, 0.25 V under vctl at 10.6 uA.
+With the floor set to the vctl of a 3 uA sink current, only 0.16 V under vctl at 10.6 uA, the follower's subthreshold conductance cut the OTA gain to 48 dB. The floor was moved to the vctl of a 0.5 uA sink current, 0.25 V under vctl at 10.6 uA, where it still sits. The follower itself was later replaced (see the floor follower entry below).
 
 Slow bias and floor at power-up
 -------------------------------
 
-The top-source bias node of the OTA carries several picofarads of gate and rides up with the supply, and its 10 uA feeder needed about 350 ns to bring it down. A start-up path now pulls that node down until a 1:60 sense copy conducts, and it settles in about 50 ns. The first floor (a 1:4 follower at 0.5 uA) charged the 20 pF integrator at under 1 V/us. The floor now runs at 2 uA with a 2.5 times follower and a 4 times sink copy.
+The top-source bias node of the OTA carries several picofarads of gate and rides up with the supply, and its 10 uA feeder needed about 350 ns to bring it down. A start-up path now pulls that node down until a 1:60 sense copy conducts, and it settles in about 50 ns. The first floor (a 1:4 follower at 0.5 uA) charged the 20 pF integrator at under 1 V/us, and the first cut's floor ran at 2 uA with a 2.5 times follower and a 4 times sink copy.
 
 d2s offset from its poly loads
 ------------------------------
 
-The first d2s loads were 1 um wide, and the res_high_po model's mismatch (2.06 %um on the body and 6.3 %/sqrt(w) on each head) put each load about 1.2% off, worth 1.3 mV at the input. The loads are now 4 um wide and the 30-sample sigma fell from 2.3 to 1.39 mV. Note also that the model scales nfet_01v8 threshold mismatch by (0.064/l + 0.992), which is 1.42 at 0.15 um.
+The first d2s loads were 1 um wide, and the res_high_po model's mismatch (2.06 %um on the body and 6.3 %/sqrt(w) on each head) put each load about 1.2% off, worth 1.3 mV at the input. The loads were made 4 um wide, which they still are, and the 30-sample sigma fell from 2.3 to 1.39 mV. Note also that the model scales nfet_01v8 threshold mismatch by (0.064/l + 0.992), which is 1.42 at 0.15 um.
 
 d2s fixed offset and skew
 -------------------------
 
-With 0.15 um PMOS in the mirror the gain before the first inverter was too low, and the inverter's switching point sat 1.06 mV (input-referred) off balance at ff_cold. A 0.2 um mirror and a common-source copy of it reduced that to 0.22 mV or less, but moved the skew to -40 ps. The first inverter's P/N ratio (0.7/1) brings the skew back within -25 to +33 ps.
+With 0.15 um PMOS in the mirror the gain before the first inverter was too low, and the inverter's switching point sat 1.06 mV (input-referred) off balance at ff_cold. A 0.2 um mirror and a common-source copy of it reduced that to 0.22 mV or less, but moved the skew to -40 ps. In the first cut the first inverter's P/N ratio (0.7/1) brought the skew back within -25 to +33 ps. The second stage was later rebuilt (see the d2s entries below).
 
 Post-amplifier compressing at the largest light
 -----------------------------------------------
@@ -114,3 +114,33 @@ Loop servo started far from its point
 -------------------------------------
 
 The first servo of the loop testbench was linear, so at the start of Newton's iteration it asked for 0.8 V plus 10 MOhm times iph, 426 V at 42.5 uA. The operating point then depended on the iteration's luck and failed at 7 of 10 points with the repaired dcr. The servo is now bounded with a tanh between 0 and 1.6 V and converges at every point, with the same figures where both converged.
+
+d2s tail in triode at the real level
+------------------------------------
+
+d2s's block testbenches set pap and pan at vdd - 0.55 V, but the receiver holds them 0.68 V under vdd at ss_hot. There the first tail, whose 1 um reference set a vdsat of 0.233 V, had only 0.178 V and was in triode. The testbenches are now driven by pa2 at the receiver's level, the reference is 4 um wide, and with a wider cascoded pair the first tail sits 89 mV above its vdsat at ss_hot. Driven at the real level, the first cut's d2s also missed its own offset row (4.83 mV at 3 sigma against 4.5 mV).
+
+Bias line kicked by the output
+------------------------------
+
+The pull-down at b, which swings rail to rail, shared the tails' gate line. Its gate-drain capacitance moved that line by 12 mV between the two output states at ff_cold, so every tail current depended on the state. The pull-down now has a mirror of its own.
+
+Second stage collapsing on one side
+-----------------------------------
+
+With a mirror load, the second stage's a and tail2 fell to ground on one side only when fully switched, so the first stage's two loads differed with the state. Its kickback made the low phase of pap - pan 13 to 42 ps longer than the high phase, up to 1% of duty. Diode loads on both sides, each copied to b, make the second stage symmetric within 0.1 ps, and cascodes on the input pair cut the kickback at small swings.
+
+Fixed offset from a skewed inverter
+-----------------------------------
+
+The skew was first tuned with the inverter after the symmetric stage at 2.4/0.5, which moved b's trip point away from the level where the pull-up and pull-down copy their diodes alike. The fixed offset reached 1.08 mV at ff_cold. That inverter is now nearly balanced (2/0.6), the pull-down mirror is longer, and a 98 fF MIM on a sets the skew (-22 to +23 ps at every corner and both swings).
+
+Input capacitance against start-up
+----------------------------------
+
+A twice-wider d2s pair without cascodes (394 fF at the input) cut the pap - pan swing by 30% and stretched start-up at ss_hot to 494 ns. The cascodes remove the Miller part, so a 1.4 times pair gives 283 fF.
+
+d2s testbench loads that do not match the receiver
+-------------------------------------------------
+
+An open-loop dcr on pap and pan rails vctl and loads the two sides unevenly, which moved the testbench's duty by 0.4%. A copy of dcr's RC average then served, but it missed the pair's gate capacitance and would have gone stale with any change to dcr. The testbench now loads pap and pan with dcr itself and holds vctl. Its averages and gates (about 0.7 pF a side) then needed tens of ns to discharge from the drive's first level, which moved the input halves by 80 ps at 20 ns. The transient now starts from the drive's mean, and the halves settle within 3 ps by 20 ns (d2s_skew at tt and ss_hot, 50.19 and 50.58% against 50.18 and 50.55% with the copy).
