@@ -4,7 +4,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-# crossings, run once outside CI: make -j4 crossings
+# crossings, run once outside CI: make -j4 crossings. signoff sim exits non-zero on a missed
+# row, which the table records; shoal.crossings fails on a missing table or a row with no verdict.
 SIGNOFF_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSING_CORNERS := ff_hot_hv ss_hot_plow ss_cold_plow ff_cold_phigh ff_hot_phigh
 BLOCK_BENCHES := tia_pair_ac pa_linearity dcr_open dcr_floor d2s_skew
@@ -36,10 +37,12 @@ crossings: setup layout
 	$(PYTHON) -m shoal.crossings build/crossings doc/crossings.rst
 
 build/crossings/blocks/%/spec/table.md:
-	signoff sim benches/crossings_blocks.toml $(BLOCK_BENCHES) --corner $* --samples 0 -j 2 --out build/crossings/blocks/$*
+	signoff sim benches/crossings_blocks.toml $(BLOCK_BENCHES) --corner $* --samples 0 -j 2 --out build/crossings/blocks/$* \
+	  || echo "signoff sim exited $$? at $*: a missed row, or a run that gave no table (shoal.crossings then fails)"
 
 build/crossings/receiver/%/spec/table.md:
-	signoff sim benches/crossings_rx.toml $(RECEIVER_BENCHES) --corner $* --samples 0 -j 2 --out build/crossings/receiver/$*
+	signoff sim benches/crossings_rx.toml $(RECEIVER_BENCHES) --corner $* --samples 0 -j 2 --out build/crossings/receiver/$* \
+	  || echo "signoff sim exited $$? at $*: a missed row, or a run that gave no table (shoal.crossings then fails)"
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -160,7 +160,8 @@ def write(root, block_corners, receiver_corners, crossing_corners):
     ]
     text += rst_table(
         ["Corner", "Light", "Loop unity gain (MHz)", "5 / (2 pi f) (ns)", "After darkness (ns)", "After the step (ns)"],
-        [[corner, light, number(ugf, 2), number(tau), number(loss), number(step)]
+        [[corner, light, number(ugf, 2), number(tau), number(loss),
+          number(step) if light.endswith("10.6u") else "(one step, from 10.6 uA)"]
          for corner, light, ugf, tau, loss, step in recovery])
     text.append("")
 
