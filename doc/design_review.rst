@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had no part in it and who worked from the specification and the plan alone. They worked concrete cases by hand from the kit's model files and timing tables, and nothing was simulated in the review. A second reading of the plan added case R11. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures in the last column come from the schematic, in the run of ``signoff run`` that the README's results table names, unless another run is named.
+The plan was reviewed before any design work, by reviewers who had no part in it and who worked from the specification and the plan alone. They worked concrete cases by hand from the kit's model files and timing tables, and nothing was simulated in the review. A second reading of the plan added case R11. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures in the last column of this first table are the first cut's, on the schematic, from the CI run of commit 1d20a40. Several of them have since moved; the second table and the README's results table give the present figures.
 
 .. list-table::
    :header-rows: 1
@@ -69,3 +69,82 @@ The plan was reviewed before any design work, by reviewers who had no part in it
      - tests/test_measure.py, 700 against 1000 MHz and 1300 against 1000 MHz both read 30. The model_bandwidth row stays on signoff/pending until the model exists.
 
 The reviewers also recorded what held: the loop's sign, the absence of latch-up at start-up or overload, the sink's headroom, noise near 0.2 uA at ss_hot (0.166 uA in the noise testbench), power near 6.5 mW at tt (4.24 mW in the duty testbench), and the CPU time of a whole run.
+
+Review of the first cut
+-----------------------
+
+The first cut was then read as a design review reads one: its netlists, the signoff tables of a clean-clone CI run, and the waveforms of the duty testbench with vctl, slice and in saved at tt and ss_hot. A second reader took the operating point of every device at all five corners and reran block testbenches in a scratch copy (V4 to V8). Every case was seen on the schematic.
+
+Figures in the last column come from two runs of the present design: ``signoff run signoff/shoal_rx.toml`` at commit 5ce0312, with tia_pair and pa1 simulated from their extracted layouts (capacitance only) and pa2, dcr and d2s from the schematic, and ``signoff run signoff/shoal_blocks.toml`` at commit cd41d80, every cell from the schematic. The crossings are those of ``make crossings`` at commit 5ce0312 (the document Crossings). The design's netlists are the same in all three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - V1
+     - Acquisition is slew-bound. At ss_hot and 42.5 uA vctl climbed at about 1.7 V/us, the folded cascode's limit of about 25 uA into 20 pF, and settle_ns was 485 against 500. Recovery after darkness and after a step in light took 210 to 230 ns.
+     - costs margin
+     - A slew-boost pair behind a further 100 kOhm and 20 fF adds ten times its excess current into or out of vctl past 77 to 101 mV of averaged error and is off at lock. A floor that compares a 4 times copy of the sink with 2 uA holds vctl at the sink's turn-on from power-up and leaks nothing above it. loop_pm and loop_ugf stay where they were.
+     - shoal_rx row startup_target (400 ns) at every corner and both photocurrents: 149 to 306 ns (ff_hot, 10.6 uA). startup_mismatch: 198 to 370 ns over 60 samples. shoal_blocks rows dcr_boost_deadzone (77.0 mV at ff_cold) and dcr_boost_ripple (10.2 mV). Crossings: start-up 358 ns at worst (ss_hot_plow). Over the five corners and the five crossings, recovery after darkness takes 106 to 250 ns and after the step 82 to 122 ns; both are shorter than five time constants of the loop's unity gain at the same corner and light, except after darkness at ff_cold_phigh and 42.5 uA (150 ns against 141 ns).
+   * - V2
+     - Duty and start-up were never simulated with mismatch.
+     - hides a failure mode
+     - Rows of the project's own, 30 fixed-seed samples at ss_hot and ff_hot, 10.6 uA, every sample judged against the specification's limits.
+     - shoal_rx rows duty_mismatch (48.13 to 51.70%, ff_hot) and startup_mismatch (370 ns worst, ff_hot).
+   * - V3
+     - Z spans 10.4 to 20.7 kOhm over corners. The post-amplifier compresses at the slow corners, and d2s dominates the offset at ff_hot.
+     - costs margin; misses the offset stretch
+     - Not repaired here. Post-amplifier gains that follow their own resistors would keep Z within about 1.3 times; no locked row fails on it. Listed in signoff/pending.
+     - shoal_blocks row pa_linearity: 0.58 (ss_cold) and 0.64 (ss_hot) against 0.8, Z 10.5 to 21.0 kOhm. shoal_rx stretch row offset_stretch: 0.343 uA at 3 sigma (ff_hot) against 0.3. Crossings: pa_linearity 0.59 and 0.61 with high passives.
+   * - V4
+     - pa1's tail sources were in triode at four of five corners (0.100 V at ss_cold against 0.166 V of vdsat).
+     - costs margin
+     - Tails and their reference 8 times wider (w=160, nf=16), near weak inversion. pa_linearity prints tail voltage less vdsat at both ends of the largest swing.
+     - shoal_blocks pa_linearity: tail margin -0.017 to +0.033 V at ss_cold, 0.001 to 0.057 V at ss_hot, 0.07 V or more elsewhere. The end of the swing at ss_cold still touches the triode edge, because Z is highest there (V3).
+   * - V5
+     - The dcr and d2s block testbenches set their input level at vdd - 0.55 V, not at the receiver's level, and d2s_skew was driven by ideal 3 kOhm sources.
+     - costs margin
+     - dcr's testbenches are driven from tia_pair, pa1 and pa2; d2s's from pa2 at the receiver's level and loaded by dcr. d2s was rebuilt for the real level (4 um reference, cascoded pair, symmetric second stage).
+     - shoal_blocks rows at every corner: dcr_offset 3.63 mV and d2s_offset 3.66 mV at 3 sigma (tt), d2s_duty 49.43 to 50.58%, d2s_skew -22 to +23 ps.
+   * - V6
+     - The footroom miss came from the OTA's degenerated NMOS output mirror leaving saturation, not from the floor's follower.
+     - costs margin
+     - The mirror has no degeneration (w=5, l=4), and the follower is gone (V1's comparing floor).
+     - shoal_blocks rows dcr_footroom (0.123 V at ff_hot), dcr_headroom (0.113 V at ss_hot), dcr_mirror_pole (39.5 MHz), dcr_offset. Crossings: footroom 0.083 V at ff_hot_phigh, listed in signoff/pending.
+   * - V7
+     - The floor's source carried 0.61 to 0.78 uA, not the 2 uA of its comment.
+     - cosmetic, costs start-up margin
+     - The floor was rebuilt (V1), with its 2 uA source on the OTA's top-source bias.
+     - shoal_blocks row dcr_floor_startup: 106 to 195 ns (ss_cold) against 300.
+   * - V8
+     - The kit inverter's netlist carries no junction areas and clk had no wire load, so d2s cancelled the skew of a lighter inverter.
+     - cosmetic
+     - rx_core puts an estimated 7 fF (drain junctions and wire) on clk and 4 fF on slice, and d2s_skew carries the same loads.
+     - shoal_rx duty row at every corner: 48.78 (ss_cold, 42.5 uA) to 50.29%.
+
+Review of the dcr change
+------------------------
+
+The slew boost and the comparing floor change the loop's architecture, so the changed dcr was read before it was committed by one reviewer who had the specification and the changed plan. The reviewer simulated the changed cell in a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - A1
+     - The boost's reference sources share the top-source bias gp, which the start-up kick holds low for about the first 100 ns. The references then hold both boost outputs off, so the boost starts late at 10.6 uA (the reviewer's stand-in: 384 ns at ss_hot against 332 ns with the references on a bias of their own).
+     - costs margin
+     - No fix. The receiver settles inside the 400 ns target at every corner and in every mismatch sample, and a separate bias would add a start-up path of its own.
+     - shoal_rx startup_target: 294 ns at ss_hot, 10.6 uA; startup_mismatch: 362 ns at ss_hot and 370 ns at ff_hot, the worst of 30 samples each.
+
+The reviewer also recorded what held: no boost current at lock (also at ff, 1.98 V and 100 C), leakage into vctl under 1 nA, a floor that starts at every corner, no overshoot or limit cycle of vctl, an RC average pole of 29 to 41 MHz, 192.6 uA in dcr, and a dcr share of 0.247 uA at 3 sigma in the receiver's offset.

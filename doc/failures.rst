@@ -144,3 +144,8 @@ d2s testbench loads that do not match the receiver
 -------------------------------------------------
 
 An open-loop dcr on pap and pan rails vctl and loads the two sides unevenly, which moved the testbench's duty by 0.4%. A copy of dcr's RC average then served, but it missed the pair's gate capacitance and would have gone stale with any change to dcr. The testbench now loads pap and pan with dcr itself and holds vctl. Its averages and gates (about 0.7 pF a side) then needed tens of ns to discharge from the drive's first level, which moved the input halves by 80 ps at 20 ns. The transient now starts from the drive's mean, and the halves settle within 3 ps by 20 ns (d2s_skew at tt and ss_hot, 50.19 and 50.58% against 50.18 and 50.55% with the copy).
+
+d2s testbench slowed by a fine DC sweep
+---------------------------------------
+
+Once d2s_skew was driven by pa2 and loaded by dcr, each point of the sweep that scales its drive (0 to 80 uA in 0.02 uA steps) needed a gmin step, and one run took up to 590 s, which put the block configuration at 15.5 minutes. The sweep now runs in 0.5 uA steps and then in 0.02 uA steps over 1 uA around the crossing. The drive it finds is the same to five digits, and a run takes about 30 s (ff_cold, both swings).

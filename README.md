@@ -15,23 +15,35 @@ An inverter TIA converts the photocurrent to a voltage against an identical dark
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from one run of `signoff run signoff/shoal_rx.toml`, over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) at 10.6 and 42.5 uA. Offset is over 30 fixed-seed mismatch samples at every corner.
+The figures below come from one run of `signoff run signoff/shoal_rx.toml` at commit 5ce0312, over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) at 10.6 and 42.5 uA. In that run tia_pair and pa1 are simulated from their extracted layouts (capacitance only), and pa2, dcr, d2s and the kit inverter from their schematics. signoff prints "met on the schematic" for every row while any cell of its testbench is a schematic, so its own tables do not say this. Offset is over 30 fixed-seed mismatch samples at every corner, and the mismatch rows over 30 samples at ss_hot and ff_hot, 10.6 uA.
 
-| Figure | Specification | At tt | Worst over corners |
-|---|---|---|---|
-| Transimpedance | 58 dBOhm or more | 65.3 dBOhm | 63.8 dBOhm (ff_hot) |
-| TIA bandwidth | 400 MHz or more | 1770 MHz | 1257 MHz (ss_hot) |
-| TIA peaking | 1 dB or less | 0.08 dB | 0.16 dB (ss_cold) |
-| Duty, 500 to 700 ns | 46 to 54% | 49.99 to 50.68% | 52.35% (ss_hot, 42.5 uA) |
-| Clock frequency | 249 to 251 MHz | 250.0 MHz | 249.95 MHz (ss_hot) |
-| Start-up (settled duty) | 500 ns or less | 437 ns | 485 ns (ss_hot, 42.5 uA) |
-| Residual offset, 3 sigma | 0.6 uA or less | 0.27 uA | 0.48 uA (ff_hot) |
-| Loop phase margin | 60 deg or more | 73.6 deg | 73.0 deg (ss_cold) |
-| Loop unity gain | 2 to 6 MHz | 3.55 to 4.84 MHz | 2.41 to 5.56 MHz |
-| Input-referred noise (ss_hot) | 0.4 uA rms or less | | 0.166 uA |
-| Supply power (tt) | 11 mW or less | 4.24 mW | |
+| Figure | Specification | At tt | Worst over corners | Cells extracted |
+|---|---|---|---|---|
+| Transimpedance | 58 dBOhm or more | 65.3 dBOhm | 63.8 dBOhm (ff_hot) | tia_pair, pa1 |
+| TIA bandwidth | 400 MHz or more | 1627 MHz | 1155 MHz (ss_hot) | tia_pair, pa1 |
+| TIA peaking | 1 dB or less | 0.31 dB | 0.38 dB (ss_cold) | tia_pair, pa1 |
+| Duty, 500 to 700 ns | 46 to 54% | 49.62 to 50.01% | 48.78% (ss_cold, 42.5 uA) | tia_pair, pa1 |
+| Duty, 30 mismatch samples | 46 to 54% | | 48.13 to 51.70% (ff_hot) | tia_pair, pa1 |
+| Clock frequency | 249 to 251 MHz | 250.0 MHz | 250.0 MHz | tia_pair, pa1 |
+| Start-up (settled duty) | 500 ns or less (design target 400) | 222 ns | 306 ns (ff_hot, 10.6 uA) | tia_pair, pa1 |
+| Start-up, 30 mismatch samples | 500 ns or less | | 370 ns (ff_hot) | tia_pair, pa1 |
+| Residual offset, 3 sigma | 0.6 uA or less | 0.21 uA | 0.34 uA (ff_hot) | tia_pair, pa1 |
+| Loop phase margin | 60 deg or more | 73.4 deg | 72.6 deg (ss_cold) | tia_pair, pa1 |
+| Loop unity gain | 2 to 6 MHz | 3.53 to 4.81 MHz | 2.46 to 5.62 MHz | tia_pair, pa1 |
+| Input-referred noise (ss_hot) | 0.4 uA rms or less | | 0.169 uA | tia_pair, pa1 |
+| Supply power (tt) | 11 mW or less | 4.39 mW | | tia_pair, pa1 |
+| Model bandwidth error, model duty | 10% or less; 46 to 54% | | not built | |
 
-The Verilog-A model, the layouts of tia_pair and pa1, the planted faults and the datasheet are not built yet. signoff/pending lists them, with every other open item and its reason.
+The offset stretch row (0.3 uA) is missed at ff_hot (0.343 uA) and the post-amplifier's linearity row of the project's own (0.8) at the slow corners (0.58 at ss_cold); both come from the spread of Z over corners (design review, V3). The block rows of signoff/shoal_blocks.toml are simulated with every cell from its schematic. The runs at the crossings that the five corners leave out (ff at 1.98 V and 100 C, and the transistors against the opposite passives) are in doc/crossings.rst, made once by `make crossings`: every receiver row is met there, and two block rows of the project's own are missed (signoff/pending).
+
+The drawn cells, from layout/draw.py (doc/figures/tia_pair.png and pa1.png), judged by `signoff run` of signoff/tia_pair.toml and signoff/pa1.toml at commit 909d703 (DRC with KLayout and Magic, LVS with Netgen, one row each on the extracted cell; neither cell has changed since):
+
+| Cell | Area | Its own row, extracted |
+|---|---|---|
+| tia_pair | 662.3 um2 | bandwidth 900 MHz or more: 1265 MHz at ss_hot (worst), 1753 MHz at tt against 1904 MHz on the schematic |
+| pa1 | 1536.1 um2 | bandwidth 1200 MHz or more: 1321 MHz at tt (worst) against 1519 MHz on the schematic |
+
+Two planted faults are caught by `signoff run`: the dcr OTA's inputs swapped (tests/faults/ota_inputs_swapped.patch, caught by loop_pm, which reads -98 to -107 deg), and a missing poly contact that leaves one TIA inverter finger's gate open (tests/faults/tia_finger_contact.patch, caught by LVS of tia_pair). The Verilog-A model, the third planted fault (a mis-ratioed OTA mirror, which needs the model) and the datasheet are not built yet. signoff/pending lists them, with every other open item and its reason.
 
 ## Use
 
@@ -42,21 +54,22 @@ make receiver
 make test
 ```
 
-`make test` runs pytest and then `signoff run` on each configuration in signoff/. CI runs .ci/run, which installs the system packages first and then calls `make test`. `make sizing` prints the TIA design point.
+`make test` draws the layouts into build/gds (`make layout`), runs pytest and then `signoff run` on each configuration in signoff/. CI runs .ci/run, which installs the system packages first and then calls `make test`. `make sizing` prints the TIA design point. `make -j4 crossings` runs the crossings outside CI (about 20 minutes on 8 cores) and rewrites doc/crossings.rst.
 
 ## Tools
 
-The project needs signoff, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. It also needs ngspice 45, the SKY130 PDK under $PDK_ROOT (sky130A), and Python 3.11 or later with numpy and pytest (requirements.txt). Magic, Netgen, KLayout and OpenVAF will be needed by the layout and the model.
+The project needs signoff, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. It also needs ngspice 45, the SKY130 PDK under $PDK_ROOT (sky130A), and Python 3.11 or later with numpy and pytest (requirements.txt). signoff's layout checks use Magic, Netgen and KLayout, and layout/draw.py uses the klayout Python module (requirements.txt). OpenVAF will be needed by the model.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: tia_pair, pa1, pa2, dcr, d2s, and the levels rx_core and shoal_rx |
-| benches/ | ngspice testbenches of the receiver (tia_ac, duty, offset, loop, noise) and of the blocks |
-| signoff/ | shoal_rx.toml (the specification's rows, with the locked limits), shoal_blocks.toml (the design's own block rows), pending |
-| shoal/ | sizing.py (TIA sizing, RUNE paper, section 3.1), measure.py (testbench figures) |
-| tests/ | pytest cases; cases/ holds hand-solved sizing cases |
-| doc/ | design_review.rst, failures.rst |
+| benches/ | ngspice testbenches of the receiver (tia_ac, duty, offset, loop, noise, light_loss, light_step) and of the blocks; crossings_rx.toml and crossings_blocks.toml, the configurations of `make crossings` |
+| signoff/ | shoal_rx.toml (the specification's rows, with the locked limits, and the receiver's own rows), shoal_blocks.toml (the design's own block rows), tia_pair.toml and pa1.toml (the drawn cells), pending |
+| shoal/ | sizing.py (TIA sizing, RUNE paper, section 3.1), measure.py (testbench figures), crossings.py (the crossings table) |
+| layout/ | draw.py (the klayout.db script that draws tia_pair and pa1), figures.py (their PNGs) |
+| tests/ | pytest cases; cases/ holds hand-solved sizing cases, faults/ the planted faults as patches |
+| doc/ | design_review.rst, failures.rst, crossings.rst (generated by `make crossings`), figures/ |
 
 The two papers behind the design are cited by title: "RUNE: Platform for automated design of integrated multi-domain systems. Application to high-speed CMOS photoreceiver front-ends" (F. Tissafi-Drissi, I. O'Connor, F. Gaffiot) and "MAGICAL 1.0: An Open-Source Fully-Automated AMS Layout Synthesis Framework Verified With a 40-nm 1GS/s Delta-Sigma ADC" (H. Chen et al.).
