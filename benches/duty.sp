@@ -22,6 +22,9 @@ cload clk 0 50f
 .include ../cells/rx_core.spice
 .include ../cells/shoal_rx.spice
 
+* klu gives the same figures as the default solver here, in about three quarters of the time
+.option klu
+
 .control
 set num_threads=1
 save v(clk) i(vdd) v(xdut.xcore.pap) v(xdut.xcore.pan)

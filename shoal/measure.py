@@ -194,6 +194,14 @@ def transimpedance_figures(f, magnitude, midband=100e6, top=10e9):
     return {"zt_dbohm": zt, "bw_mhz": bandwidth / 1e6, "peaking_db": peaking, "loop_bump_db": bump}
 
 
+def loop_phase(gain):
+    """Unwrapped phase of a loop gain in degrees."""
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    # the loop integrates, so its phase starts near -90 degrees; fold the start into (-180, 180]
+    phase -= 360 * np.round(phase[0] / 360)
+    return phase
+
+
 def loop_figures(f, gain):
     """Unity-gain frequency and phase margin of a loop gain T (negative feedback: 1 + T)."""
     magnitude = np.abs(gain)
@@ -208,10 +216,7 @@ def loop_figures(f, gain):
     la, lb = np.log10(f[k]), np.log10(f[k + 1])
     ma, mb = np.log10(magnitude[k]), np.log10(magnitude[k + 1])
     crossing = la + (0 - ma) * (lb - la) / (mb - ma)
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    # the loop integrates, so its phase starts near -90 degrees; fold the start into (-180, 180]
-    phase -= 360 * np.round(phase[0] / 360)
-    phase_at = np.interp(crossing, np.log10(f), phase)
+    phase_at = np.interp(crossing, np.log10(f), loop_phase(gain))
     margin = (180 + phase_at + 180) % 360 - 180
     return {"ugf_mhz": 10 ** crossing / 1e6, "pm_deg": margin}
 
