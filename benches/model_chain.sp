@@ -26,7 +26,7 @@ ac dec 50 1e7 2e10
 let tia_ohm = abs(v(tia))
 let chain_ohm = abs(v(pan) - v(pap))
 wrdata chain_ac.dat tia_ohm chain_ohm
-dc iin -60u 60u 1u
+dc iin -60u 60u 2u
 let transfer = v(pan) - v(pap)
 wrdata chain_dc.dat transfer
 .endc

@@ -54,26 +54,36 @@ def second_order_bandwidth(fn, q):
     return fn * math.sqrt(k + math.sqrt(k * k + 1))
 
 
-def pole_for_bandwidth(bandwidth, fn, q):
-    """Pole that, after the second-order stage, puts the chain's -3 dB point at `bandwidth`."""
-    if bandwidth >= second_order_bandwidth(fn, q):
-        raise FitError(f"chain bandwidth {bandwidth:g} Hz is not below the TIA's own")
+def single_pole(f, ratio, low=None, high=None):
+    """Pole of G / sqrt(1 + (f/fp)^2) fitted to a gain magnitude between low and high, G through its first point.
 
-    def chain(pole):
-        x = bandwidth / fn
-        stage = 1 / math.hypot(1 - x * x, x / q)
-        return stage / math.hypot(1, bandwidth / pole) - 1 / math.sqrt(2)
+    The error is taken in log magnitude, so every decade counts alike. fp is found by
+    golden-section search over three decades about the sweep.
+    """
+    f = _finite("frequency", f)
+    ratio = _finite("gain", ratio)
+    if f.shape != ratio.shape or np.any(ratio <= 0):
+        raise FitError("frequency and gain differ in length, or the gain is not positive")
+    keep = (f >= (low or f[0])) & (f <= (high or f[-1]))
+    if np.count_nonzero(keep) < 5:
+        raise FitError(f"{np.count_nonzero(keep)} points to fit, at least 5 needed")
+    f, ratio = f[keep], ratio[keep]
 
-    low, high = bandwidth * 1e-3, bandwidth * 1e3
-    if chain(low) > 0 or chain(high) < 0:
-        raise FitError("no pole gives that bandwidth")
+    def error(log_pole):
+        pole = 10 ** log_pole
+        model = ratio[0] * math.hypot(1, f[0] / pole) / np.hypot(1, f / pole)
+        return float(np.sum(np.log(model / ratio) ** 2))
+
+    low_log, high_log = math.log10(f[0]) - 1, math.log10(f[-1]) + 2
+    golden = (math.sqrt(5) - 1) / 2
     for _ in range(200):
-        middle = math.sqrt(low * high)
-        if chain(middle) > 0:
-            high = middle
+        a = high_log - golden * (high_log - low_log)
+        b = low_log + golden * (high_log - low_log)
+        if error(a) < error(b):
+            high_log = b
         else:
-            low = middle
-    return math.sqrt(low * high)
+            low_log = a
+    return 10 ** ((low_log + high_log) / 2)
 
 
 def tanh_limit(x, y, slope):

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -115,57 +116,82 @@ def integrator_capacitance(folder, header, netlist):
     return need(figures(run_deck(folder, "integrator capacitance", body, header)), ["cint"], "cint")[0]
 
 
-def block_runs(folder, header, netlist):
+def _chain(folder, header, netlist):
+    run_deck(folder, "TIA, pa1 and pa2 chain", deck_body(BENCHES / "model_chain.sp"), header, netlist)
+    return {"chain_ac": measure.read_wrdata(folder / "chain_ac.dat", 2),
+            "chain_dc": measure.read_wrdata(folder / "chain_dc.dat", 1)}
+
+
+def _dcr_open(folder, header, netlist):
+    # gm at the locked vctl is all that the model reads of the output sweeps, so 0.1 V steps serve
+    body = deck_body(BENCHES / "dcr_open.sp", replace={"dc vhold 0.2 $vtop 5m": "dc vhold 0.2 $vtop 0.1"})
+    found = figures(run_deck(folder, "dcr open loop", body, header, netlist))
+    names = ["gm_ota_us", "rc_pole_mhz", "vctl_10p6_v", "vctl_42p5_v"]
+    return dict(zip(names, need(found, names, "dcr_open")))
+
+
+def _dcr_offset(folder, header, netlist):
+    found = figures(run_deck(folder, "dcr offset", deck_body(BENCHES / "dcr_offset.sp"), header, netlist))
+    return {"dcr_offset_mv": need(found, ["offset_mv"], "dcr_offset")[0]}
+
+
+def _dcr_boost(folder, header, netlist):
+    # the boost's currents at 0.3 V are all that the model reads, so a 1 uA step serves
+    body = deck_body(BENCHES / "dcr_boost.sp", replace={"dc iin -40u 40u 0.1u": "dc iin -40u 40u 1u"})
+    found = figures(run_deck(folder, "dcr slew boost", body, header, netlist))
+    up, down = need(found, ["up_ua_at_300mv", "down_ua_at_300mv"], "dcr_boost")
+    return {"up_ua": up, "down_ua": down}
+
+
+def _dcr_floor(folder, header, netlist):
+    found = figures(run_deck(folder, "dcr floor", deck_body(BENCHES / "dcr_floor.sp"), header, netlist))
+    level, early = need(found, ["vctl_v", "vctl_100ns_v"], "dcr_floor")
+    return {"floor_v": level, "floor_100ns_v": early}
+
+
+def _d2s_skew(folder, header, netlist):
+    found = figures(run_deck(folder, "d2s skew", deck_body(BENCHES / "d2s_skew.sp"), header, netlist))
+    rise, fall = need(found, ["rise_delay_ps", "fall_delay_ps"], "d2s_skew")
+    return {"rise_delay_ps": rise, "fall_delay_ps": fall}
+
+
+def _d2s_offset(folder, header, netlist):
+    found = figures(run_deck(folder, "d2s offset", deck_body(BENCHES / "d2s_offset.sp"), header, netlist))
+    return {"d2s_offset_mv": need(found, ["offset_mv"], "d2s_offset")[0]}
+
+
+def _noise(folder, header, netlist):
+    run_deck(folder, "receiver noise", deck_body(BENCHES / "noise.sp"), header, netlist)
+    f, (density,) = measure.read_wrdata(folder / "noise.dat", 1)
+    f_gain, (gain,) = measure.read_wrdata(folder / "gain.dat", 1)
+    return {"irn_a": measure.input_referred_noise(f, density, f_gain, gain), "noise_band_hz": float(f[-1] - f[0])}
+
+
+def _cint(folder, header, netlist):
+    return {"cint_f": integrator_capacitance(folder, header, netlist)}
+
+
+def _tia_ac(iph):
+    def run(folder, header, netlist):
+        run_deck(folder, "receiver TIA", deck_body(BENCHES / "tia_ac.sp", {"iph": iph}), header, netlist)
+        frequency, (magnitude,) = measure.read_wrdata(folder / "tia_ac.dat", 1)
+        return {f"extracted_bw_mhz_{iph}": measure.transimpedance_figures(frequency, magnitude)["bw_mhz"]}
+    return run
+
+
+BLOCK_RUNS = {"dcr_open": _dcr_open, "chain": _chain, "d2s_skew": _d2s_skew, "d2s_offset": _d2s_offset,
+              "dcr_boost": _dcr_boost, "dcr_floor": _dcr_floor, "dcr_offset": _dcr_offset, "noise": _noise,
+              "cint": _cint, **{f"tia_ac_{iph}": _tia_ac(iph) for iph in IPH_AC}}
+
+
+def block_runs(folder, header, netlist, workers=3):
+    """Every block run at the corner, a few ngspice runs at a time, each on one thread."""
     folder = Path(folder)
     raw = {}
-
-    run_deck(folder / "chain", "TIA, pa1 and pa2 chain", deck_body(BENCHES / "model_chain.sp"), header, netlist)
-    raw["chain_ac"] = measure.read_wrdata(folder / "chain" / "chain_ac.dat", 2)
-    raw["chain_dc"] = measure.read_wrdata(folder / "chain" / "chain_dc.dat", 1)
-
-    # gm at the locked vctl is all that the model reads of the output sweeps, so 50 mV steps serve
-    found = figures(run_deck(folder / "dcr_open", "dcr open loop",
-                             deck_body(BENCHES / "dcr_open.sp", replace={"dc vhold 0.2 $vtop 5m": "dc vhold 0.2 $vtop 50m"}),
-                             header, netlist))
-    raw["gm_ota_us"], raw["rc_pole_mhz"], raw["vctl_10p6_v"], raw["vctl_42p5_v"] = need(
-        found, ["gm_ota_us", "rc_pole_mhz", "vctl_10p6_v", "vctl_42p5_v"], "dcr_open")
-
-    found = figures(run_deck(folder / "dcr_offset", "dcr offset",
-                             deck_body(BENCHES / "dcr_offset.sp"), header, netlist))
-    raw["dcr_offset_mv"], = need(found, ["offset_mv"], "dcr_offset")
-
-    # the boost's currents at 0.3 V are all that the model reads, so a 1 uA step serves
-    found = figures(run_deck(folder / "dcr_boost", "dcr slew boost",
-                             deck_body(BENCHES / "dcr_boost.sp",
-                                       replace={"dc iin -40u 40u 0.1u": "dc iin -40u 40u 1u"}),
-                             header, netlist))
-    raw["up_ua"], raw["down_ua"] = need(found, ["up_ua_at_300mv", "down_ua_at_300mv"], "dcr_boost")
-
-    found = figures(run_deck(folder / "dcr_floor", "dcr floor",
-                             deck_body(BENCHES / "dcr_floor.sp"), header, netlist))
-    raw["floor_v"], raw["floor_100ns_v"] = need(found, ["vctl_v", "vctl_100ns_v"], "dcr_floor")
-
-    found = figures(run_deck(folder / "d2s_skew", "d2s skew",
-                             deck_body(BENCHES / "d2s_skew.sp"), header, netlist))
-    raw["rise_delay_ps"], raw["fall_delay_ps"] = need(found, ["rise_delay_ps", "fall_delay_ps"], "d2s_skew")
-
-    found = figures(run_deck(folder / "d2s_offset", "d2s offset",
-                             deck_body(BENCHES / "d2s_offset.sp"), header, netlist))
-    raw["d2s_offset_mv"], = need(found, ["offset_mv"], "d2s_offset")
-
-    run_deck(folder / "noise", "receiver noise", deck_body(BENCHES / "noise.sp"), header, netlist)
-    f, (density,) = measure.read_wrdata(folder / "noise" / "noise.dat", 1)
-    f_gain, (gain,) = measure.read_wrdata(folder / "noise" / "gain.dat", 1)
-    raw["irn_a"] = measure.input_referred_noise(f, density, f_gain, gain)
-    raw["noise_band_hz"] = float(f[-1] - f[0])
-
-    raw["cint_f"] = integrator_capacitance(folder / "cint", header, netlist)
-
-    for iph in IPH_AC:
-        place = folder / f"tia_ac_{iph}"
-        run_deck(place, "receiver TIA", deck_body(BENCHES / "tia_ac.sp", {"iph": iph}), header, netlist)
-        frequency, (magnitude,) = measure.read_wrdata(place / "tia_ac.dat", 1)
-        raw[f"extracted_bw_mhz_{iph}"] = measure.transimpedance_figures(frequency, magnitude)["bw_mhz"]
+    with ThreadPoolExecutor(workers) as pool:
+        runs = {name: pool.submit(run, folder / name, header, netlist) for name, run in BLOCK_RUNS.items()}
+        for name, future in runs.items():
+            raw.update(future.result())
     return raw
 
 
@@ -175,7 +201,9 @@ def fit_parameters(raw):
     """The model's parameters from the block runs; none comes from a closed-loop receiver figure."""
     frequency, (tia, chain) = raw["chain_ac"]
     z0, fn, q = fit.second_order(frequency, tia, top=1.5 * first_fall(frequency, tia))
-    fpa = fit.pole_for_bandwidth(first_fall(frequency, chain), fn, q)
+    # pa2's loads and d2s's input give the chain a pole near 100 MHz, well below the TIA's,
+    # so the chain over the TIA is fitted where the clock's first harmonics lie
+    fpa = fit.single_pole(frequency, chain / tia, high=1e9)
 
     current, (transfer,) = raw["chain_dc"]
     slope = float(np.interp(0.0, current[1:-1], (transfer[2:] - transfer[:-2]) / (current[2:] - current[:-2])))

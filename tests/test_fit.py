@@ -50,17 +50,24 @@ def test_second_order_refuses_garbled_input():
         fit.second_order(f, np.ones(19))
 
 
-def test_post_amplifier_pole_from_chain_bandwidth():
-    fn, q, pole = 1.6e9, 0.707, 900e6
-    f = np.logspace(7, 10, 3001)
-    chain = second_order_magnitude(f, 1, fn, q) / np.hypot(1, f / pole)
-    bandwidth = model_bench.first_fall(f, chain)
-    assert fit.pole_for_bandwidth(bandwidth, fn, q) == pytest.approx(pole, rel=2e-3)
+def test_post_amplifier_pole_recovers_a_known_pole():
+    f = np.logspace(7, 9, 101)
+    assert fit.single_pole(f, 9 / np.hypot(1, f / 120e6)) == pytest.approx(120e6, rel=1e-4)
 
 
-def test_post_amplifier_pole_refuses_a_chain_faster_than_the_tia():
+def test_post_amplifier_pole_catches_a_factor_of_two():
+    f = np.logspace(7, 9, 101)
+    assert fit.single_pole(f, 9 / np.hypot(1, f / 240e6)) == pytest.approx(240e6, rel=1e-4)
+
+
+def test_post_amplifier_pole_refuses_garbled_input():
+    f = np.logspace(7, 9, 101)
     with pytest.raises(FitError):
-        fit.pole_for_bandwidth(2e9, 1e9, 0.707)
+        fit.single_pole(f, -np.ones(101))
+    with pytest.raises(FitError):
+        fit.single_pole(f, np.ones(100))
+    with pytest.raises(FitError):
+        fit.single_pole(f, np.ones(101), low=2e9)
 
 
 # post-amplifier limit
