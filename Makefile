@@ -50,7 +50,7 @@ build/crossings/receiver/%/spec/table.md:
 	signoff sim benches/crossings_rx.toml $(RECEIVER_BENCHES) --corner $* --samples 0 -j 2 --out build/crossings/receiver/$* \
 	  || echo "signoff sim exited $$? at $*: a missed row, or a run that gave no table (shoal.crossings then fails)"
 
-# the model over optical power and extinction, run once outside CI: make model-sweep
+# the model over optical power and extinction, run once outside CI (about 12 minutes): make model-sweep
 model-sweep: setup model
 	rm -rf build/model_sweep
 	$(MAKE) $(SIGNOFF_CORNERS:%=build/model_sweep/fits/%/spec/table.md)

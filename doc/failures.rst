@@ -149,3 +149,23 @@ d2s testbench slowed by a fine DC sweep
 ---------------------------------------
 
 Once d2s_skew was driven by pa2 and loaded by dcr, each point of the sweep that scales its drive (0 to 80 uA in 0.02 uA steps) needed a gmin step, and one run took up to 590 s, which put the block configuration at 15.5 minutes. The sweep now runs in 0.5 uA steps and then in 0.02 uA steps over 1 uA around the crossing. The drive it finds is the same to five digits, and a run takes about 30 s (ff_cold, both swings).
+
+Model noise source too slow
+---------------------------
+
+The model's seeded noise current was first a PWL source at 20 ps steps, 60,000 points for a 1.2 us record. ngspice stops at every point, and one record took 93 to 129 s against 3 s without noise. A trrandom source at 20 ps ran for more than 10 minutes before it was stopped. The PWL now steps at 100 ps, which still reaches 5 GHz, three times the TIA's bandwidth, and a record takes about 13 s. The cost still grows faster than the record, so a 3.2 us record took about 2 minutes with eight runs in parallel, and the model's sweep takes 2.4 us records on a grid of three powers and three extinctions.
+
+Model testbench spending minutes on a sweep it does not read
+------------------------------------------------------------
+
+The model testbench runs dcr_open to read the OTA's transconductance at the locked vctl, and that testbench also sweeps the OTA output in 5 mV steps for the block's headroom rows. Each point needed a gmin step, and the run took 296 s at tt. The model's copy sweeps in 50 mV steps (50 s). The block rows keep the 5 mV sweep.
+
+Error check matching a node
+---------------------------
+
+The model testbench first failed every run whose log held a line starting with "error", and d2s_skew prints the operating point of its node named error. Only ngspice's own error lines ("Error:", "Error on line") now fail a run.
+
+Post-amplifier pole fitted at one point
+---------------------------------------
+
+The model's post-amplifier pole was first placed where the chain of TIA, pa1 and pa2 falls 3 dB below its gain at 10 MHz, which put it at 78 MHz at tt. The chain does not fall like one pole. pa2's loads and d2s's input form a pole near 100 MHz, and the gain falls more slowly above it, so that pole left the model 40% short of the chain's gain at 500 MHz. The pole is now fitted by least squares in log magnitude from 10 MHz to 1 GHz (127 MHz at tt), which holds the gain within 21% over that band and within 2% at 250 MHz.

@@ -9,10 +9,10 @@ from pathlib import Path
 
 from shoal import fit, measure, model_bench
 
-POWERS_UW = (12.5, 18.75, 25.0, 37.5, 50.0)
-EXTINCTIONS_DB = (6.0, 8.0, 10.0, 12.0, 14.0)
-RECORD = 3.2e-6
-WINDOW = (1.2e-6, 3.2e-6)
+POWERS_UW = (12.5, 25.0, 50.0)
+EXTINCTIONS_DB = (6.0, 10.0, 14.0)
+RECORD = 2.4e-6
+WINDOW = (1.2e-6, 2.4e-6)
 LIMITS = (46.0, 54.0)
 COLUMNS = ["corner", "power_uw", "extinction_db", "duty_pct", "duty_min_pct", "duty_max_pct", "jitter_ps"]
 

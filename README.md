@@ -32,7 +32,8 @@ The figures below come from one run of `signoff run signoff/shoal_rx.toml` at co
 | Loop unity gain | 2 to 6 MHz | 3.53 to 4.81 MHz | 2.46 to 5.62 MHz | tia_pair, pa1 |
 | Input-referred noise (ss_hot) | 0.4 uA rms or less | | 0.169 uA | tia_pair, pa1 |
 | Supply power (tt) | 11 mW or less | 4.39 mW | | tia_pair, pa1 |
-| Model bandwidth error, model duty | 10% or less; 46 to 54% | | not built | |
+| Model bandwidth error | 10% or less | 2.18% | 2.57% (ss_hot, 10.6 uA) | model, fitted to block runs with tia_pair and pa1 extracted |
+| Model duty, 12.5 to 50 uW | 46 to 54% | 50.00% | 49.80% (ss_cold) | model, fitted to block runs with tia_pair and pa1 extracted |
 
 The offset stretch row (0.3 uA) is missed at ff_hot (0.343 uA) and the post-amplifier's linearity row of the project's own (0.8) at the slow corners (0.58 at ss_cold); both come from the spread of Z over corners (design review, V3). The block rows of signoff/shoal_blocks.toml are simulated with every cell from its schematic. The runs at the crossings that the five corners leave out (ff at 1.98 V and 100 C, and the transistors against the opposite passives) are in doc/crossings.rst, made once by `make crossings`: every receiver row is met there, and two block rows of the project's own are missed (signoff/pending).
 
@@ -43,7 +44,11 @@ The drawn cells, from layout/draw.py (doc/figures/tia_pair.png and pa1.png), jud
 | tia_pair | 662.3 um2 | bandwidth 900 MHz or more: 1265 MHz at ss_hot (worst), 1753 MHz at tt against 1904 MHz on the schematic |
 | pa1 | 1536.1 um2 | bandwidth 1200 MHz or more: 1321 MHz at tt (worst) against 1519 MHz on the schematic |
 
-Two planted faults are caught by `signoff run`: the dcr OTA's inputs swapped (tests/faults/ota_inputs_swapped.patch, caught by loop_pm, which reads -98 to -107 deg), and a missing poly contact that leaves one TIA inverter finger's gate open (tests/faults/tia_finger_contact.patch, caught by LVS of tia_pair). The Verilog-A model, the third planted fault (a mis-ratioed OTA mirror, which needs the model) and the datasheet are not built yet. signoff/pending lists them, with every other open item and its reason.
+The model rows come from the model testbench at the five corners in `make model-sweep` at commit a1b2271. It runs block testbenches at the corner (tia_pair and pa1 extracted), fits the Verilog-A model (model/shoal_rx.va) to them, and compares the model's TIA bandwidth with the extracted receiver's and its duty over optical power with the limits. `make model-sweep` then runs the fitted model over optical power and extinction for duty and jitter (doc/model_sweep.rst). Every jitter figure there is an estimate from .noise, because ngspice's devices are silent in transient.
+
+Three planted faults are caught by `signoff run`: the dcr OTA's inputs swapped (tests/faults/ota_inputs_swapped.patch, caught by loop_pm, which reads -98 to -107 deg), the dcr OTA's output mirror device drawn twice as wide as its diode (tests/faults/ota_mirror_ratio.patch, caught by model_duty through the OTA offset that the model reads from dcr_offset), and a missing poly contact that leaves one TIA inverter finger's gate open (tests/faults/tia_finger_contact.patch, caught by LVS of tia_pair). The receiver has no logic, so no logic fault exists.
+
+The datasheet (doc/datasheet.rst) gives every row with its worst value, margin and source. signoff/pending lists what is still open, with its reason.
 
 ## Use
 
@@ -54,11 +59,11 @@ make receiver
 make test
 ```
 
-`make test` draws the layouts into build/gds (`make layout`), runs pytest and then `signoff run` on each configuration in signoff/. CI runs .ci/run, which installs the system packages first and then calls `make test`. `make sizing` prints the TIA design point. `make -j4 crossings` runs the crossings outside CI (about 20 minutes on 8 cores) and rewrites doc/crossings.rst.
+`make test` draws the layouts into build/gds (`make layout`), compiles the model (`make model`), runs pytest and then `signoff run` on each configuration in signoff/. CI runs .ci/run, which installs the system packages first and then calls `make test`. `make sizing` prints the TIA design point. `make -j4 crossings` runs the crossings outside CI (about 20 minutes on 8 cores) and rewrites doc/crossings.rst. `make model-sweep` runs the model's sweep outside CI (about 12 minutes) and rewrites doc/model_sweep.rst and doc/model_sweep.csv, and `make figures` draws the datasheet's plots from a run of signoff/shoal_rx.toml (MODEL_SWEEP=doc/model_sweep.csv adds the model's curve).
 
 ## Tools
 
-The project needs signoff, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. It also needs ngspice 45, the SKY130 PDK under $PDK_ROOT (sky130A), and Python 3.11 or later with numpy and pytest (requirements.txt). signoff's layout checks use Magic, Netgen and KLayout, and layout/draw.py uses the klayout Python module (requirements.txt). OpenVAF will be needed by the model.
+The project needs signoff, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. It also needs ngspice 45, the SKY130 PDK under $PDK_ROOT (sky130A), and Python 3.11 or later with numpy and pytest (requirements.txt). signoff's layout checks use Magic, Netgen and KLayout, and layout/draw.py uses the klayout Python module (requirements.txt). The model needs OpenVAF, and the plots need matplotlib and Pillow (requirements.txt).
 
 ## Contents
 
@@ -67,9 +72,10 @@ The project needs signoff, the project's sign-off command (`signoff help`). Only
 | cells/ | one SPICE subcircuit a block: tia_pair, pa1, pa2, dcr, d2s, and the levels rx_core and shoal_rx |
 | benches/ | ngspice testbenches of the receiver (tia_ac, duty, offset, loop, noise, light_loss, light_step) and of the blocks; crossings_rx.toml and crossings_blocks.toml, the configurations of `make crossings` |
 | signoff/ | shoal_rx.toml (the specification's rows, with the locked limits, and the receiver's own rows), shoal_blocks.toml (the design's own block rows), tia_pair.toml and pa1.toml (the drawn cells), pending |
-| shoal/ | sizing.py (TIA sizing, RUNE paper, section 3.1), measure.py (testbench figures), crossings.py (the crossings table) |
+| shoal/ | sizing.py (TIA sizing, RUNE paper, section 3.1), measure.py (testbench figures), crossings.py (the crossings table), fit.py and model_bench.py (the model's fit and testbench), model_sweep.py, plots.py (the datasheet's plots) |
+| model/ | shoal_rx.va, the Verilog-A model |
 | layout/ | draw.py (the klayout.db script that draws tia_pair and pa1), figures.py (their PNGs) |
 | tests/ | pytest cases; cases/ holds hand-solved sizing cases, faults/ the planted faults as patches |
-| doc/ | design_review.rst, failures.rst, crossings.rst (generated by `make crossings`), figures/ |
+| doc/ | datasheet.rst, design_review.rst, failures.rst, crossings.rst (generated by `make crossings`), model_sweep.rst and .csv (generated by `make model-sweep`), figures/ |
 
 The two papers behind the design are cited by title: "RUNE: Platform for automated design of integrated multi-domain systems. Application to high-speed CMOS photoreceiver front-ends" (F. Tissafi-Drissi, I. O'Connor, F. Gaffiot) and "MAGICAL 1.0: An Open-Source Fully-Automated AMS Layout Synthesis Framework Verified With a 40-nm 1GS/s Delta-Sigma ADC" (H. Chen et al.).
