@@ -103,12 +103,12 @@ set iplus = $&tmp
 let tmp = $itia - 0.1e-6
 set iminus = $&tmp
 alter iin2 dc = $iplus
-dc vhold 0.2 $vtop 5m
+dc vhold 0.2 $vtop 10m
 let ip = i(vhold)
 let vidp = v(pan2)-v(pap2)
 set sweep1 = $curplot
 alter iin2 dc = $iminus
-dc vhold 0.2 $vtop 5m
+dc vhold 0.2 $vtop 10m
 let gmv = ({$sweep1}.ip - i(vhold))/({$sweep1}.vidp - (v(pan2)-v(pap2)))
 let gout = -deriv(0.5*({$sweep1}.ip + i(vhold)))
 let gdb = db(abs(gmv/gout))

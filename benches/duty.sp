@@ -22,13 +22,14 @@ cload clk 0 50f
 .include ../cells/rx_core.spice
 .include ../cells/shoal_rx.spice
 
-* klu gives the same figures as the default solver here, in about three quarters of the time
+* klu gives the same figures as the default solver here. a 20 ps step limit moves duty by 0.008%
+* against 10 ps (ss_hot) and takes about 60% of the time, which keeps the mismatch rows inside ci
 .option klu
 
 .control
 set num_threads=1
 save v(clk) i(vdd) v(xdut.xcore.pap) v(xdut.xcore.pan)
-tran 5p 700n 0 10p
+tran 10p 700n 0 20p
 wrdata duty.dat v(clk) i(vdd) v(xdut.xcore.pap) v(xdut.xcore.pan)
 .endc
 

@@ -169,3 +169,8 @@ Post-amplifier pole fitted at one point
 ---------------------------------------
 
 The model's post-amplifier pole was first placed where the chain of TIA, pa1 and pa2 falls 3 dB below its gain at 10 MHz, which put it at 78 MHz at tt. The chain does not fall like one pole. pa2's loads and d2s's input form a pole near 100 MHz, and the gain falls more slowly above it, so that pole left the model 40% short of the chain's gain at 500 MHz. The pole is now fitted by least squares in log magnitude from 10 MHz to 1 GHz (127 MHz at tt), which holds the gain within 21% over that band and within 2% at 250 MHz.
+
+CI over its 30 minutes
+----------------------
+
+With the model testbench and its fault, the clean-clone CI took 35 minutes on 8 cores. The 70 duty runs of the receiver took 8074 CPU-seconds of it, and dcr_open at ff_cold, with its output swept in 5 mV steps, held the block configuration for 464 s. The duty testbench now limits its step to 20 ps instead of 10 ps, which moved duty by 0.008% at ss_hot and takes about 60% of the time, and dcr_open sweeps in 10 mV steps. The model testbench runs four of its block testbenches at a time and scales d2s_skew's drive and finds d2s_offset's decision with coarser sweeps than the block rows use.

@@ -124,7 +124,7 @@ def _chain(folder, header, netlist):
 
 def _dcr_open(folder, header, netlist):
     # gm at the locked vctl is all that the model reads of the output sweeps, so 0.1 V steps serve
-    body = deck_body(BENCHES / "dcr_open.sp", replace={"dc vhold 0.2 $vtop 5m": "dc vhold 0.2 $vtop 0.1"})
+    body = deck_body(BENCHES / "dcr_open.sp", replace={"dc vhold 0.2 $vtop 10m": "dc vhold 0.2 $vtop 0.1"})
     found = figures(run_deck(folder, "dcr open loop", body, header, netlist))
     names = ["gm_ota_us", "rc_pole_mhz", "vctl_10p6_v", "vctl_42p5_v"]
     return dict(zip(names, need(found, names, "dcr_open")))
@@ -150,13 +150,24 @@ def _dcr_floor(folder, header, netlist):
 
 
 def _d2s_skew(folder, header, netlist):
-    found = figures(run_deck(folder, "d2s skew", deck_body(BENCHES / "d2s_skew.sp"), header, netlist))
+    # the delays barely move with a 1% error in the drive's scale, so both of its sweeps are coarser
+    body = deck_body(BENCHES / "d2s_skew.sp", replace={
+        "dc vscale 0 80 0.5": "dc vscale 0 80 2",
+        "let drive_lo = drive_coarse - 0.5": "let drive_lo = drive_coarse - 2",
+        "let drive_hi = drive_coarse + 0.5": "let drive_hi = drive_coarse + 2",
+        "dc vscale $&drive_lo $&drive_hi 0.02": "dc vscale $&drive_lo $&drive_hi 0.1"})
+    found = figures(run_deck(folder, "d2s skew", body, header, netlist))
     rise, fall = need(found, ["rise_delay_ps", "fall_delay_ps"], "d2s_skew")
     return {"rise_delay_ps": rise, "fall_delay_ps": fall}
 
 
 def _d2s_offset(folder, header, netlist):
-    found = figures(run_deck(folder, "d2s offset", deck_body(BENCHES / "d2s_offset.sp"), header, netlist))
+    # the coarse sweep's 0.1 uA step puts the decision within 0.05 uA, so the fine one spans 0.1 either side
+    body = deck_body(BENCHES / "d2s_offset.sp", replace={
+        "let low = coarse - 0.2": "let low = coarse - 0.1",
+        "let high = coarse + 0.2": "let high = coarse + 0.1",
+        "dc vdrive $&low $&high 0.001": "dc vdrive $&low $&high 0.002"})
+    found = figures(run_deck(folder, "d2s offset", body, header, netlist))
     return {"d2s_offset_mv": need(found, ["offset_mv"], "d2s_offset")[0]}
 
 
@@ -184,7 +195,7 @@ BLOCK_RUNS = {"dcr_open": _dcr_open, "chain": _chain, "d2s_skew": _d2s_skew, "d2
               "cint": _cint, **{f"tia_ac_{iph}": _tia_ac(iph) for iph in IPH_AC}}
 
 
-def block_runs(folder, header, netlist, workers=3):
+def block_runs(folder, header, netlist, workers=4):
     """Every block run at the corner, a few ngspice runs at a time, each on one thread."""
     folder = Path(folder)
     raw = {}
