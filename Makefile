@@ -9,7 +9,7 @@ CORNER ?= tt
 SIGNOFF_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSING_CORNERS := ff_hot_hv ss_hot_plow ss_cold_plow ff_cold_phigh ff_hot_phigh
 BLOCK_BENCHES := tia_pair_ac pa_linearity dcr_open dcr_floor d2s_skew
-RECEIVER_BENCHES := duty loop tia_ac light_loss light_step
+RECEIVER_BENCHES := duty loop tia_ac chain light_loss light_step
 
 .PHONY: setup receiver test pytest signoff sizing layout model model-sweep crossings clean figures
 
@@ -20,8 +20,10 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-receiver: setup
-	signoff sim signoff/shoal_rx.toml duty --corner $(CORNER)
+# the README's first command: the drawn cells, then the duty testbench at one corner, nominal
+# devices, both photocurrents (about a minute)
+receiver: setup layout
+	signoff sim signoff/shoal_rx.toml duty --corner $(CORNER) --samples 0 --out build/receiver
 
 sizing: setup
 	$(PYTHON) -m shoal.sizing
@@ -50,15 +52,21 @@ build/crossings/receiver/%/spec/table.md:
 	signoff sim benches/crossings_rx.toml $(RECEIVER_BENCHES) --corner $* --samples 0 -j 2 --out build/crossings/receiver/$* \
 	  || echo "signoff sim exited $$? at $*: a missed row, or a run that gave no table (shoal.crossings then fails)"
 
-# the model over optical power and extinction, run once outside CI (about 12 minutes): make model-sweep
+# the model over optical power and extinction, run once outside CI (about 15 minutes): make model-sweep.
+# make stops at the first corner that fails, and the sweep fails on any point outside the duty limits
+# after writing its tables. make -j 2 model-sweep MODEL_JOBS=1 SWEEP_JOBS=2 keeps to two ngspice runs,
+# and MODEL_SWEEP_OUT=DIR writes the tables outside doc/.
+MODEL_JOBS ?= 4
+SWEEP_JOBS ?= 8
+MODEL_SWEEP_OUT ?= doc
 model-sweep: setup model
 	rm -rf build/model_sweep
 	$(MAKE) $(SIGNOFF_CORNERS:%=build/model_sweep/fits/%/spec/table.md)
-	$(PYTHON) -m shoal.model_sweep build/model_sweep/fits $(SIGNOFF_CORNERS) --csv doc/model_sweep.csv --rst doc/model_sweep.rst
+	$(PYTHON) -m shoal.model_sweep build/model_sweep/fits $(SIGNOFF_CORNERS) --jobs $(SWEEP_JOBS) \
+	  --csv $(MODEL_SWEEP_OUT)/model_sweep.csv --rst $(MODEL_SWEEP_OUT)/model_sweep.rst
 
 build/model_sweep/fits/%/spec/table.md:
-	signoff sim signoff/shoal_rx.toml model --corner $* --out build/model_sweep/fits/$* \
-	  || echo "signoff sim exited $$? at $*: a missed row, or a fit that failed (shoal.model_sweep then fails)"
+	MODEL_JOBS=$(MODEL_JOBS) signoff sim signoff/shoal_rx.toml model --corner $* --out build/model_sweep/fits/$*
 
 # datasheet figures, drawn from an existing signoff run of the receiver
 # (MODEL_SWEEP=FILE adds the model's duty against optical power)

@@ -7,11 +7,12 @@ vsup vdd 0 {vdd}
 ipa2 vdd ib_pa2 10u
 iib vdd ib 10u
 
-* pa1 outputs, its poly loads and tail currents
-xrl1 vdd s1p 0 sky130_fd_pr__res_high_po w=1 l=12
-xrl2 vdd s1n 0 sky130_fd_pr__res_high_po w=1 l=12
-itp s1p 0 100u
-itn s1n 0 100u
+* pa1 outputs, its poly loads and its tail currents at tt
+* they set pa2's input level and source impedance, so they follow pa1's own sizes
+xrl1 vdd s1p 0 sky130_fd_pr__res_high_po w=1 l=7.5
+xrl2 vdd s1n 0 sky130_fd_pr__res_high_po w=1 l=7.5
+itp s1p 0 140u
+itn s1n 0 140u
 
 * differential drive in uA
 vdrive drive 0 0

@@ -3,7 +3,7 @@ d2s and kit inverter driven by pa2, skew and duty
 * swing is the settled peak-to-peak of v(pap) - v(pan), the optical swing times Z. The drive
 * into pa2 is scaled to it at the start of the run because pa2's gain moves with the corner.
 * pap and pan then sit where the receiver holds them, and pa2's own poles and loads shape
-* the edges, so the peak-to-peak reached within a half period (swing_pp_v) is smaller.
+* the edges, so the peak-to-peak reached within a half period (swing_pp_v) can be smaller.
 .param swing=0.26
 .param edge=300p
 
@@ -13,11 +13,12 @@ iib vdd_aux ib 10u
 ipa2 vdd_aux ib_pa2 10u
 vswing level 0 {swing}
 
-* pa1 outputs, its poly loads and tail currents
-xrl1 vdd_aux s1p 0 sky130_fd_pr__res_high_po w=1 l=12
-xrl2 vdd_aux s1n 0 sky130_fd_pr__res_high_po w=1 l=12
-itp s1p 0 100u
-itn s1n 0 100u
+* pa1 outputs, its poly loads and its tail currents at tt
+* they set pa2's input level and source impedance, so they follow pa1's own sizes
+xrl1 vdd_aux s1p 0 sky130_fd_pr__res_high_po w=1 l=7.5
+xrl2 vdd_aux s1n 0 sky130_fd_pr__res_high_po w=1 l=7.5
+itp s1p 0 140u
+itn s1n 0 140u
 cw_s1p s1p 0 4f
 cw_s1n s1n 0 4f
 
@@ -72,6 +73,10 @@ alter vhigh dc = 0
 echo "drive_ua = $&drive_ua"
 
 save v(diff) v(clkc) i(vsup) v(pap) v(pan) v(vdd)
+save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
 tran 2p 64n 0 10p
 
 * ten whole cycles from 20 ns
@@ -101,6 +106,16 @@ meas tran diff_min min v(diff) from=20e-9 to=60e-9
 meas tran pap_avg avg v(pap) from=20e-9 to=60e-9
 meas tran pan_avg avg v(pan) from=20e-9 to=60e-9
 
+* first stage's saturation margin, vds - vdsat, the least over both halves and ten cycles
+let sat_m1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_m2 = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_c1 = @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_c2 = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran pair_min1 min sat_m1 from=20e-9 to=60e-9
+meas tran pair_min2 min sat_m2 from=20e-9 to=60e-9
+meas tran cascode_min1 min sat_c1 from=20e-9 to=60e-9
+meas tran cascode_min2 min sat_c2 from=20e-9 to=60e-9
+
 let duty_pct = 100*high_sum/(last_rise - first_rise)
 let rise_delay_ps = rise_sum/10*1e12
 let fall_delay_ps = fall_sum/10*1e12
@@ -115,6 +130,16 @@ echo "skew_ps = $&skew_ps"
 echo "idd_ma = $&idd_ma"
 echo "swing_pp_v = $&swing_pp_v"
 echo "level_v = $&level_v"
+let pair_sat_v = pair_min1
+if pair_min2 < pair_min1
+  let pair_sat_v = pair_min2
+end
+let cascode_sat_v = cascode_min1
+if cascode_min2 < cascode_min1
+  let cascode_sat_v = cascode_min2
+end
+echo "pair_sat_v = $&pair_sat_v"
+echo "cascode_sat_v = $&cascode_sat_v"
 .endc
 
 .end

@@ -29,8 +29,13 @@ cload clk 0 50f
 .control
 set num_threads=1
 save v(clk) i(vdd) v(xdut.xcore.pap) v(xdut.xcore.pan)
+* the sink against the light, what the floor puts into vctl, and pa1's outputs for its bias start-up
+save @iph[current] @m.xdut.xcore.xdcr.xsink.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xdcr.xflout.msky130_fd_pr__pfet_01v8[id]
+save v(xdut.xcore.s1p) v(xdut.xcore.s1n)
 tran 10p 700n 0 20p
 wrdata duty.dat v(clk) i(vdd) v(xdut.xcore.pap) v(xdut.xcore.pan)
+wrdata sink.dat @iph[current] @m.xdut.xcore.xdcr.xsink.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xdcr.xflout.msky130_fd_pr__pfet_01v8[id]
+wrdata bias.dat v(xdut.xcore.s1p) v(xdut.xcore.s1n)
 .endc
 
 .end

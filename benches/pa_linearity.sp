@@ -22,8 +22,9 @@ vsink sink 0 0.8
 
 .control
 set num_threads=1
-save pap pan xpa1.tailp xpa1.tailn
+save pap pan xpa1.tailp xpa1.tailn xpa2.tailp xpa2.tailn
 save @m.xpa1.xmtp.msky130_fd_pr__nfet_01v8[vdsat] @m.xpa1.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xpa2.xmtp.msky130_fd_pr__nfet_01v8[vdsat] @m.xpa2.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 dc iin -40u 40u 0.25u
 let difference = v(pap) - v(pan)
 let slope = deriv(difference)
@@ -41,7 +42,7 @@ echo "gain_ratio = $&ratio_low"
 echo "gain_ratio = $&ratio_high"
 echo "swing_v = $&swing_v"
 
-* pa1 tail sources, drain voltage over vdsat at both ends of the swing
+* tail sources of both stages, drain voltage over vdsat at both ends of the swing
 let margin_p = v(xpa1.tailp) - @m.xpa1.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_n = v(xpa1.tailn) - @m.xpa1.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 meas dc margin_p_low find margin_p at=-34.75u
@@ -52,6 +53,16 @@ let tail_margin_low = min(margin_p_low, margin_n_low)
 let tail_margin_high = min(margin_p_high, margin_n_high)
 echo "tail_margin_v = $&tail_margin_low"
 echo "tail_margin_v = $&tail_margin_high"
+let margin2_p = v(xpa2.tailp) - @m.xpa2.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
+let margin2_n = v(xpa2.tailn) - @m.xpa2.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
+meas dc margin2_p_low find margin2_p at=-34.75u
+meas dc margin2_n_low find margin2_n at=-34.75u
+meas dc margin2_p_high find margin2_p at=34.75u
+meas dc margin2_n_high find margin2_n at=34.75u
+let tail2_margin_low = min(margin2_p_low, margin2_n_low)
+let tail2_margin_high = min(margin2_p_high, margin2_n_high)
+echo "tail2_margin_v = $&tail2_margin_low"
+echo "tail2_margin_v = $&tail2_margin_high"
 .endc
 
 .end

@@ -1,46 +1,58 @@
 .subckt d2s inp inn out ib vdd vss
 
 * bias
-* a 4 um reference keeps every tail at a low vdsat. with pap and pan 0.68 V under vdd at ss_hot
-* the first tail sits 89 mV above its vdsat (schematic, receiver operating point).
-xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt1 tail1 ib vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 0.42 mA
-xmt2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 0.21 mA
+* narrow tails keep the tail nodes light. pap and pan move together by up to 0.13 V between the two
+* crossings of the large swing, and the current that charges tail1 moves the first stage's output level.
+xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1 tail1 ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 0.29 mA
+xmt2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.09 mA
+xmt3 tail3 ib vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ 0.23 mA
 
 * input pair, cascoded, poly loads
 xm1 dn inp tail1 vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06 $ 42 um2 for 0.8 mV sigma
 xm2 dp inn tail1 vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06 $ 42 um2 for 0.8 mV sigma
-* cascode gates on vdd hold the pair drains still, which takes the miller part off
-* the input capacitance and keeps the kickback of xn and xp off pap and pan
-xmc1 xn vdd dn vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xmc2 xp vdd dp vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-* 2.5 kohm gives a gain near 8.5 and leaves the second tail 0.15 V or more above vdsat at 1.62 V.
-* the 4 um width keeps head and body mismatch near 0.2%, which is 0.2 mV at the input.
-xr1 vdd xn vss sky130_fd_pr__res_high_po w=4 l=29.25
-xr2 vdd xp vss sky130_fd_pr__res_high_po w=4 l=29.25
+* cascode gates on vdd hold the pair drains still, which takes the miller part off the input
+* capacitance and keeps the kickback of the later stages off pap and pan. the width lowers the
+* cascode's vgs, which is the pair's headroom when pap or pan peaks at vdd - 0.16 V (ss_cold).
+xmc1 xn vdd dn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xmc2 xp vdd dp vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* the whole tail passes one load at the largest swing, and its drop (0.63 V at ss_hot) is what the
+* cascodes can give up and stay saturated. the gain is near 4.
+xr1 vdd xn vss sky130_fd_pr__res_high_po w=4 l=18.6
+xr2 vdd xp vss sky130_fd_pr__res_high_po w=4 l=18.6
 
-* second pair, diode loads copied to b
-* with a diode on each side neither output collapses, so the first stage is loaded alike in
-* either state and its kickback into pap and pan is symmetric.
-xm3 a xp tail2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xm4 mirror xn tail2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* pfet_01v8 threshold climbs steeply with length, so the loads stay at 0.2 um for headroom at ss_cold.
-xmp1 a a vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmp2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmp3 b a vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ pull-up, copy of xmp1
-xmp6 nd mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ copy of xmp2
-* the pull-down passes one mirror more, so a carries 100 fF to keep the pull-up in step
-xca a vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xmn6 nd nd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xms b nd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pull-down, the current of xm4
+* second pair, poly loads
+* a second limiting stage before the mirrors, so the mirror stage sees nearly the same edge at every
+* swing and its offset is divided by about 15. the loads drop 0.65 V at most, which keeps this pair
+* saturated with a gate at vdd. the first stage's gain is only about 4, so this pair is 16 um2 a side
+* and its loads 2 um wide: at 4 um2 it set half of d2s's offset at ff_hot (1.76 mV sigma).
+xm5 yp xn tail2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.8 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xm6 yn xp tail2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.8 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xr3 vdd yn vss sky130_fd_pr__res_high_po w=2 l=34.5
+xr4 vdd yp vss sky130_fd_pr__res_high_po w=2 l=34.5
+
+* third pair, diode loads copied to b
+* with a diode on each side neither output collapses, so the second stage is loaded alike in
+* either state. the mirrors run at a high current density because their delay, not the pairs',
+* is what moves with the swing. the pmos are 0.2 um long, because at 0.15 um the copy into nd
+* lost 8% to its lower drain voltage and the fixed offset reached 1.9 mV at ff_hot.
+xm3 a yp tail3 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm4 mirror yn tail3 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmp1 a a vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmp2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmp3 b a vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ pull-up, copy of xmp1
+xmp6 nd mirror vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ copy of xmp2
+* the pull-down passes one mirror more, so a carries 25 fF to keep the pull-up in step
+xca a vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xmn6 nd nd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms b nd vss vss sky130_fd_pr__nfet_01v8 w=3.05 l=0.5 ad=0.8845 as=0.8845 pd=6.68 ps=6.68 $ pull-down, the current of xm4; 1.7% over xmn6 centres the fixed offset (-0.44 to +0.39 mV over the corners)
 
 * inverters
-* b trips the first inverter near the level at which xmp3 and xms copy their diodes alike,
-* which keeps the fixed offset within 0.5 mV at every corner.
 xmn4 c b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmp4 c b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the last stage rises slower than it falls, against inv_4 at its load, so clk edges cancel.
+* one finger of inv_4, hvt pmos included, into about a quarter of inv_4's load: out rises as much
+* slower than it falls as clk does, at every corner, and each clk edge passes one of each
 xmn5 out c vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmp5 out c vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmp5 out c vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

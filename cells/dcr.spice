@@ -46,9 +46,9 @@ xcas1 mir gc fold1 vdd sky130_fd_pr__pfet_01v8 w=104 l=0.5 nf=8 ad=15.08 as=18.8
 xcas2 vctl gc fold2 vdd sky130_fd_pr__pfet_01v8 w=104 l=0.5 nf=8 ad=15.08 as=18.85 pd=106.32 ps=132.9 $ 10 uA at about 0.07 V vdsat
 
 * output mirror
-* no degeneration, for footroom at 10.6 uA
-xmir1 mir mir vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 um2 for match, pole above 30 MHz
-xmir2 vctl mir vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 um2
+* no degeneration, and w/l 1.75, for footroom at 10.6 uA with pap and pan 0.68 V under vdd (ff_hot)
+xmir1 mir mir vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 28 um2 for match, pole above 30 MHz
+xmir2 vctl mir vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 28 um2
 
 * slew boost
 * a second pair behind a slower filter compares each side's current with a gp copy at 1.35 times its share.
@@ -83,7 +83,8 @@ xcint4 vctl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * floor
 * a copy of the sink compares its current with xflsrc. below the floor the difference flows in xfldio and is
-* mirrored 40 times into vctl. above it the copy pulls fla to ground, so the floor leaks nothing into vctl.
+* mirrored 40 times into vctl. above it the copy pulls fla to ground, and xflout leaks only 20 to 27 nA into
+* vctl (the duty testbench's floor_current_na), which the loop takes up as about 4 nA at the input.
 xflsrc fla gp vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=2 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ 2 uA, the sink's 0.5 uA through the 4x copy
 xfldio fla fla vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xflrep fla vctl flr vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ sink copy at 4x width and r/4

@@ -263,144 +263,363 @@ def tia_pair(layout):
     return cell
 
 
+# a subcell turned a quarter counter-clockwise: its (u, v) lands on (x - v, y + u)
+def turned(layout, parent, name, x, y):
+    child = layout.create_cell(name)
+    parent.insert(db.CellInstArray(child.cell_index(), db.Trans(1, False, nm(x), nm(y))))
+    return child
+
+
+# source or drain strip with li over every contact, and mcon and met1 only between low and high
+def strip(cell, x, y0, y1, low=None, high=None):
+    centres = cut_array(cell, "licon", x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06, CONTACT, CONTACT_PITCH)
+    bottom = min(y for _, y in centres) - 0.085
+    top = max(y for _, y in centres) + 0.085
+    rect(cell, "li", x - 0.085, bottom - 0.08, x + 0.085, top + 0.08)
+    inside = [y for _, y in centres if low is not None and low <= y <= high]
+    for y in inside:
+        rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    if inside:
+        rect(cell, "met1", x - 0.115, min(inside) - 0.145, x + 0.115, max(inside) + 0.145)
+
+
+# pair device of four fingers between dummies tied to its source, gate bar on the outer side
+# (side 1 above the row, -1 below). Drains carry met1 only at the inner end and sources stop
+# short of it: full met1 strips put 0.8 fF on each finger edge between output and tail, this 0.4 fF.
+def pair_device(cell, x0, y0, side):
+    width, pitch = 5, 0.15 + SD
+    x1 = x0 + 6 * pitch + SD
+    rect(cell, "diff", x0, y0, x1, y0 + width)
+    gates = [(x0 + SD + i * pitch, x0 + SD + i * pitch + 0.15) for i in range(6)]
+    strips = [x0 + SD / 2 + i * pitch for i in range(7)]
+    edge = y0 + width if side > 0 else y0
+    inner = y0 if side > 0 else y0 + width
+    bar = edge + side * 0.4
+    for left, right in gates:
+        rect(cell, "poly", left, min(inner - side * 0.13, bar), right, max(inner - side * 0.13, bar))
+    for k, x in enumerate(strips):
+        if k in (1, 3, 5):
+            strip(cell, x, y0, y0 + width, min(inner + side * 0.9, edge), max(inner + side * 0.9, edge))
+        elif k in (2, 4):
+            strip(cell, x, y0, y0 + width, min(inner, inner + side * 0.7), max(inner, inner + side * 0.7))
+        else:
+            strip(cell, x, y0, y0 + width)
+    rect(cell, "poly", gates[1][0], bar - 0.165, gates[4][1], bar + 0.165)
+    for k in (2, 3, 4):
+        rect(cell, "licon", strips[k] - 0.085, bar - 0.085, strips[k] + 0.085, bar + 0.085)
+    rect(cell, "li", strips[2] - 0.165, bar - 0.165, strips[4] + 0.165, bar + 0.165)
+
+    # dummy gate pads grow outward, clear of the bar
+    for i, pad in ((0, (gates[0][0] - 0.18, gates[0][1])), (5, (gates[5][0], gates[5][1] + 0.18))):
+        rect(cell, "poly", pad[0], bar - 0.165, pad[1], bar + 0.165)
+        centre = (pad[0] + pad[1]) / 2
+        rect(cell, "licon", centre - 0.085, bar - 0.085, centre + 0.085, bar + 0.085)
+        rect(cell, "li", strips[i] - 0.085, edge - side * 0.24, strips[i + 1] + 0.085, bar + side * 0.2)
+    rect(cell, "npc", gates[0][0] - 0.3, bar - 0.185, gates[5][1] + 0.3, bar + 0.185)
+    return strips, bar
+
+
+# gates of a row up to a contact each at y, one li bar across them
+def gate_bar(cell, gates, edge, y):
+    for left, right in gates:
+        rect(cell, "poly", left, min(edge, y), right, max(edge, y))
+        gate_contact(cell, left, right, y)
+    first, last = sum(gates[0]) / 2, sum(gates[-1]) / 2
+    rect(cell, "li", first - 0.165, y - 0.165, last + 0.165, y + 0.165)
+    rect(cell, "npc", gates[0][0] - 0.1, y - 0.185, gates[-1][1] + 0.1, y + 0.185)
+
+
+def wire(cell, layer, x1, y1, x2, y2, width):
+    half = width / 2
+    rect(cell, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
 def pa1(layout):
     cell = layout.create_cell("pa1")
-    centre = 16.415
+    right_edge = 32.59
 
-    # tail rows, p n n p under n p p n in each half, the reference between the lower halves
-    lower_y, upper_y = 1.06, 11.73
-    bias_y = 11.4
-    tap(cell, -0.7, lower_y - TAP_GAP - 0.41, 32.83, lower_y - TAP_GAP, "p")
-    tap(cell, -0.7, upper_y + 10 + TAP_GAP, 32.83, upper_y + 10 + TAP_GAP + 0.41, "p")
-    rect(cell, "met1", -0.7, lower_y - TAP_GAP - 0.41, -0.2, upper_y + 10 + TAP_GAP + 0.41)
+    # tail row, ten finger pairs a half about the reference; tailp and tailn alternate by pairs
+    # and mirror about the reference, so they share a centroid and each has one pair at a row end
+    tail_y, tail_w, tb_y = 1.06, 8, 9.46
+    bars = {"tailp": 3.06, "tailn": 7.06}
+    tap(cell, 0, 0, right_edge, 0.41, "p")
+    rect(cell, "nsdm", -0.125, tail_y - 0.125, right_edge + 0.125, tail_y + tail_w + 0.125)
     drains = {"tailp": [], "tailn": []}
-    for x0 in (0, 19.64):
-        for y0, order in ((lower_y, "pnnp"), (upper_y, "nppn")):
-            strips, gates = mos_row(cell, x0, y0, 10, 1, 10, "nfet")
-            lower = y0 == lower_y
-            for i in (0, 9):
-                dummy_tie(cell, strips, gates, i, y0 if lower else y0 + 10, -1 if lower else 1)
-            for k in (1, 3, 5, 7, 9):
-                rail = y0 - TAP_GAP - 0.2 if lower else y0 + 10 + TAP_GAP + 0.2
-                rect(cell, "met1", strips[k] - 0.115, rail, strips[k] + 0.115, y0 + 5)
-            for k, kind in zip((2, 4, 6, 8), order):
-                drains["tailp" if kind == "p" else "tailn"].append((strips[k], lower))
-            if lower:
-                for left, right in gates[1:9]:
-                    rect(cell, "poly", left, y0 + 10, right, upper_y)
-                    gate_contact(cell, left, right, bias_y)
-    strips, gates = mos_row(cell, 13.69, lower_y, 8, 1, 4, "nfet")
-    rect(cell, "nsdm", 13.0, lower_y - 0.125, 19.83, lower_y + 10.125)
+    tail_gates = []
+    sources = []
+    for x0, first in ((0, "tailp"), (18.22, "tailn")):
+        strips, gates = mos_row(cell, x0, tail_y, tail_w, 0.35, 22, "nfet")
+        for i in (0, 21):
+            dummy_tie(cell, strips, gates, i, tail_y, -1)
+        for k in range(1, 22, 2):
+            rect(cell, "met1", strips[k] - 0.115, 0.2, strips[k] + 0.115, tail_y + 4)
+            sources.append(strips[k])
+        other = "tailn" if first == "tailp" else "tailp"
+        for unit, k in enumerate(range(2, 21, 2)):
+            drains[first if unit % 2 == 0 else other].append(strips[k])
+        tail_gates += gates[1:21]
+    strips, gates = mos_row(cell, 14.87, tail_y, 4, 0.35, 4, "nfet")
     for i in (0, 3):
-        dummy_tie(cell, strips, gates, i, lower_y, -1)
+        dummy_tie(cell, strips, gates, i, tail_y, -1)
     for k in (1, 3):
-        rect(cell, "met1", strips[k] - 0.115, lower_y - TAP_GAP - 0.2, strips[k] + 0.115, lower_y + 4)
-    for left, right in gates[1:3]:
-        rect(cell, "poly", left, lower_y + 8, right, bias_y)
-        gate_contact(cell, left, right, bias_y)
-    rect(cell, "met1", strips[2] - 0.115, lower_y + 7, strips[2] + 0.115, bias_y)
-    via_stack(cell, strips[2], bias_y, "li", "met1")
-    rect(cell, "li", 1.915, bias_y - 0.165, 30.915, bias_y + 0.165)
-    rect(cell, "npc", 1.815, bias_y - 0.185, 31.015, bias_y + 0.185)
-
-    # tail bars, one pair over each row
-    bars = {("tailp", True): 4.0, ("tailn", True): 8.0, ("tailp", False): 13.55, ("tailn", False): 17.65}
-    for (net, lower), y in bars.items():
-        xs = [x for x, row in drains[net] if row == lower]
-        for x in xs:
+        rect(cell, "met1", strips[k] - 0.115, 0.2, strips[k] + 0.115, tail_y + 2)
+    rect(cell, "met1", strips[2] - 0.115, tail_y + 3, strips[2] + 0.115, tb_y)
+    via_stack(cell, strips[2], tb_y, "li", "met1")
+    tail_gates += gates[1:3]
+    tail_gates.sort()
+    for left, right in tail_gates:
+        top = tail_y + (4 if 14.87 < left < 17.72 else tail_w)
+        rect(cell, "poly", left, top, right, tb_y)
+        gate_contact(cell, left, right, tb_y)
+    first, last = sum(tail_gates[0]) / 2, sum(tail_gates[-1]) / 2
+    rect(cell, "li", first - 0.165, tb_y - 0.165, last + 0.165, tb_y + 0.165)
+    rect(cell, "npc", tail_gates[0][0] - 0.1, tb_y - 0.185, tail_gates[-1][1] + 0.1, tb_y + 0.185)
+    for net, y in bars.items():
+        for x in drains[net]:
             via_stack(cell, x, y, "met1", "met2")
-        rect(cell, "met2", min(xs) - 0.185, y - 0.185, max(xs) + 0.185, y + 0.185)
+        rect(cell, "met2", min(drains[net]) - 0.185, y - 0.185, 31.35, y + 0.185)
 
-    # degeneration between the upper halves
-    resistor_row(cell, centre - 0.5, 12.5, 1.0, [2.0], 2.0)
-    via_stack(cell, centre, bars["tailp", False], "met1", "met2")
-    via_stack(cell, centre, bars["tailn", False], "met1", "met2")
+    # vss bus for the bias and start-up sources
+    bus_y = 9.8
+    rect(cell, "met1", 0.3, bus_y - 0.16, 12.42, bus_y + 0.16)
+    for x in sources:
+        if x < 12.5:
+            rect(cell, "met1", x - 0.115, 8.9, x + 0.115, bus_y)
 
-    # cross-quad pair, xm1a and xm1b on one diagonal, drains facing the centre
-    lower_pair, upper_pair = 23.44, 32.64
-    gate_low, gate_high = 31.765, 32.315
-    # the gap between the two columns keeps outp and outn apart
-    gap = 2.51
-    left, right = centre - gap / 2 - 0.93, centre + gap / 2
-    dummies = (left - 1.2, right + 1.2)
-    tap(cell, dummies[0], upper_pair + 8 + TAP_GAP, dummies[1] + 0.93, upper_pair + 8 + TAP_GAP + 0.41, "p")
-    for y0, side, edge in ((lower_pair, -1, lower_pair), (upper_pair, 1, upper_pair + 8)):
-        for x0 in dummies:
-            strips, gates = mos_row(cell, x0, y0, 8, 0.35, 1, "nfet_lvt")
-            dummy_tie(cell, strips, gates, 0, edge, side)
-        rect(cell, "nsdm", dummies[0] - 0.125, y0 - 0.125, dummies[1] + 1.055, y0 + 8.125)
-    for x in (dummies[0] + 0.145, dummies[1] + 0.785):
-        rect(cell, "met1", x - 0.115, lower_pair + 7.5, x + 0.115, upper_pair + 0.5)
-
-    # (row, column): drain, gate and source nets; the left column's source is outside
+    # cross-quad pair, xm1a and xm1b on one diagonal; gates and sources on the outer sides,
+    # drains of the top row on the upper strap and of the bottom row on the lower one
+    low, high = 10.6, 16.2
+    left, right = 21.66, 25.49
+    rect(cell, "nsdm", left - 0.125, low - 0.125, right + 3.055, high + 5.125)
+    rect(cell, "lvtn", left - 0.18, low - 0.18, right + 3.11, high + 5.18)
+    upper, lower = high + 0.3, low + 4.7
     devices = {
-        (upper_pair, left): ("outn", "inp", "tailp"), (upper_pair, right): ("outp", "inn", "tailn"),
-        (lower_pair, left): ("outp", "inn", "tailn"), (lower_pair, right): ("outn", "inp", "tailp"),
+        (high, left): ("inp", "tailp"), (high, right): ("inn", "tailn"),
+        (low, left): ("inn", "tailn"), (low, right): ("inp", "tailp"),
     }
-    columns = {"outn": centre - gap / 2 + 0.455, "outp": centre + gap / 2 - 0.455}
-    outputs = {"outn": 29.6, "outp": 30.6}
-    risers = {("tailp", upper_pair): left + 0.145, ("tailn", upper_pair): right + 0.785,
-              ("tailn", lower_pair): left - 0.705, ("tailp", lower_pair): right + 1.635}
-    gate_y = {upper_pair: gate_high, lower_pair: gate_low}
-    for (y0, x0), (drain, gate, source) in devices.items():
-        strips, gates = mos_row(cell, x0, y0, 8, 0.35, 1, "nfet_lvt")
-        inner, outer = (strips[1], strips[0]) if x0 == left else (strips[0], strips[1])
-        g_left, g_right = gates[0]
-        rect(cell, "poly", g_left, y0 + 8 if y0 == lower_pair else y0, g_right, gate_y[y0])
-        gate_contact(cell, g_left, g_right, gate_y[y0])
+    risers = {"inp": 20.26, "inn": 21.06}
+    near = {"inp": high, "inn": low}
+    for (y0, x0), (gate, source) in devices.items():
+        side = 1 if y0 == high else -1
+        strips, bar = pair_device(cell, x0, y0, side)
+        edge = y0 + 5 if side > 0 else y0
+        strap = edge + side * 1.0
+        for k in (1, 3, 5):
+            low_end, high_end = sorted((edge - side, strap))
+            rect(cell, "met1", strips[k] - 0.115, low_end, strips[k] + 0.115, high_end)
+            via_stack(cell, strips[k], strap, "met1", "met2")
+        rect(cell, "met2", strips[1] - 0.185, strap - 0.185, strips[5] + 0.185, strap + 0.185)
+        for k in (2, 4):
+            via_stack(cell, strips[k], upper if side > 0 else lower, "met1", "met2")
 
-        # drain to its output column; the two lower stubs cross, so they sit apart
-        stub_y = 33.5 if y0 == upper_pair else outputs[drain]
-        rect(cell, "met1", inner, stub_y - 0.16, columns[drain], stub_y + 0.16)
-        via_stack(cell, columns[drain], stub_y, "met1", "met2")
+        # sources down to the tail bars on met4
+        riser = strips[1] if side > 0 else strips[5]
+        via_stack(cell, riser, strap, "met2", "met4")
+        wire(cell, "met4", riser, strap, riser, bars[source], 0.3)
+        via_stack(cell, riser, bars[source], "met2", "met4")
 
-        # source down to the tail bars in met3
-        riser = risers[source, y0]
-        if y0 == upper_pair:
-            via_stack(cell, outer, 38.5, "met1", "met3")
-            riser_top = 38.75
+        # near gate of each input on met2, far one on a met3 branch
+        if near[gate] == y0:
+            x = strips[2]
+            via_stack(cell, x, bar, "li", "met2")
+            wire(cell, "met2", risers[gate], bar, x, bar, 0.37)
+            via_stack(cell, risers[gate], bar, "met2", "met4")
         else:
-            via_stack(cell, outer, 25.0, "met1", "met2")
-            rect(cell, "met2", outer, 24.815, riser, 25.185)
-            via_stack(cell, riser, 25.0, "met2", "met3")
-            riser_top = 25.25
-        rect(cell, "met3", riser - 0.25, bars[source, True] - 0.25, riser + 0.25, riser_top)
-        for lower in (True, False):
-            via_stack(cell, riser, bars[source, lower], "met2", "met3")
-    rect(cell, "npc", left + 0.19, gate_low - 0.185, right + 0.74, gate_high + 0.185)
-    for net, y in outputs.items():
-        rect(cell, "met2", columns[net] - 0.185, y - 0.185, columns[net] + 0.185, 33.685)
+            x = strips[2] if side < 0 else strips[4]
+            branch = edge + side * 1.9
+            via_stack(cell, x, bar, "li", "met3")
+            wire(cell, "met3", x, bar, x, branch, 0.3)
+            wire(cell, "met3", risers[gate], branch, x, branch, 0.3)
+            via_stack(cell, risers[gate], branch, "met3", "met4")
 
-    # inputs cross between the gate rows, inp in li and inn in met1
-    inp_x, inn_x = left - 0.53, right + 1.46
-    gate_left, gate_right = left + 0.465, right + 0.465
-    rect(cell, "li", inp_x - 0.165, gate_high - 0.165, centre + 0.165, gate_high + 0.165)
-    rect(cell, "li", centre - 0.165, gate_low - 0.165, centre + 0.165, gate_high + 0.165)
-    rect(cell, "li", centre - 0.165, gate_low - 0.165, gate_right + 0.165, gate_low + 0.165)
-    via_stack(cell, inp_x, gate_high, "li", "met2")
-    via_stack(cell, gate_right, gate_high, "li", "met1")
-    via_stack(cell, gate_left, gate_low, "li", "met1")
-    rect(cell, "met1", centre - 0.16, gate_high - 0.16, inn_x + 0.16, gate_high + 0.16)
-    rect(cell, "met1", centre - 0.16, gate_low - 0.16, centre + 0.16, gate_high + 0.16)
-    rect(cell, "met1", gate_left - 0.16, gate_low - 0.16, centre + 0.16, gate_low + 0.16)
-    via_stack(cell, inn_x, gate_high, "met1", "met2")
+    # outputs cross between the columns, outn down on met1 and outp up on met3
+    middle = (left + 2.93 + right) / 2
+    wire(cell, "met2", left + 1.025, upper, middle, upper, 0.37)
+    wire(cell, "met2", left + 1.025, lower, middle - 0.55, lower, 0.37)
+    via_stack(cell, middle, upper, "met1", "met2")
+    wire(cell, "met1", middle, upper, middle, lower, 0.32)
+    via_stack(cell, middle, lower, "met1", "met2")
+    via_stack(cell, middle - 0.55, lower, "met2", "met3")
+    wire(cell, "met3", middle - 0.55, lower, middle - 0.55, upper, 0.3)
+    wire(cell, "met3", middle - 0.55, upper, middle + 0.55, upper, 0.3)
+    via_stack(cell, middle + 0.55, upper, "met2", "met3")
+    wire(cell, "met2", middle + 0.55, upper, right_edge - 0.185, upper, 0.37)
+    wire(cell, "met2", middle, lower, right_edge - 0.185, lower, 0.37)
 
-    # loads beside the pair, output heads level with the lower stubs and vdd heads joined above
-    loads = (dummies[0] - 1.8, dummies[1] + 1.73)
-    for x, net in zip(loads, ("outn", "outp")):
-        resistor_row(cell, x, 28.95, 1.0, [12.0], 2.0)
-        via_stack(cell, x + 0.5, outputs[net], "met1", "met2")
-        rect(cell, "met2", x + 0.5, outputs[net] - 0.185, columns[net], outputs[net] + 0.185)
-        via_stack(cell, x + 0.5, 44.1, "met1", "met2")
-    rect(cell, "met2", loads[0] + 0.5, 43.915, loads[1] + 0.5, 44.285)
+    # inputs from the west edge
+    for gate, y, top in (("inp", 4.8, high + 5.4), ("inn", 5.6, high + 6.9)):
+        wire(cell, "met3", 0.15, y, risers[gate], y, 0.3)
+        via_stack(cell, risers[gate], y, "met3", "met4")
+        wire(cell, "met4", risers[gate], y, risers[gate], top, 0.3)
 
-    label(cell, "met2", inp_x, gate_high, "inp")
-    label(cell, "met2", inn_x, gate_high, "inn")
-    label(cell, "met2", columns["outn"], 32.0, "outn")
-    label(cell, "met2", columns["outp"], 32.0, "outp")
-    label(cell, "met1", centre, bias_y, "ib")
-    label(cell, "met2", centre, 44.1, "vdd")
-    label(cell, "met1", 5.0, 0.2, "vss")
+    # loads east of the pair, output heads level with the straps; two vias a head, because one
+    # via carries only about 0.29 mA
+    resistor_row(cell, 29.4, 15.1, 1.0, [4.6, 4.6], 2.0)
+    for x in (29.7, 30.1):
+        via_stack(cell, x, upper, "met1", "met2")
+        via_stack(cell, x + 2, lower, "met1", "met2")
+    rect(cell, "met2", 29.4, 22.4, 32.4, 23.3)
+    for x in (29.7, 30.1, 31.7, 32.1):
+        for y in (22.6, 23.1):
+            rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    # degeneration under the loads, implants merged with theirs. Magic takes 0.08 of the body at
+    # each head and refuses a body under 0.35, so 0.51 is the shortest res_high_po: xrs is drawn
+    # 2.14 x 0.51, the 263 Ohm of 2 x 0.4.
+    resistor_row(cell, 29.4, 10.15, 2.14, [0.51], 2.0)
+    rect(cell, "rpm", 29.2, 10.05, 32.6, 24.1)
+    rect(cell, "psdm", 29.29, 10.14, 32.51, 24.01)
+    rect(cell, "npc", 29.305, 10.155, 32.495, 23.995)
+    for x, y, net in ((29.9, 11.2, "tailp"), (30.9, 13.8, "tailn")):
+        via_stack(cell, x, y, "met1", "met3")
+        wire(cell, "met3", x, y, x, bars[net], 0.3)
+        via_stack(cell, x, bars[net], "met2", "met3")
+
+    # multiplier turned so that xb2's 15 um fingers lie along x, xb2 in halves about xb1
+    block_x, block_y = 19.8, 13.1
+    block = turned(layout, cell, "pa1_multiplier", block_x, block_y)
+    block_gates = []
+    for x0, y0, width in ((0, 0, 15), (3.47, 7.5, 7.5), (6.94, 0, 15)):
+        strips, gates = mos_row(block, x0, y0, width, 1.1, 2, "nfet_lvt")
+        block_gates += gates
+        if width < 15:
+            rect(block, "met1", strips[1] - 0.115, 14.5, strips[1] + 0.115, 15.4)
+            via_stack(block, strips[1], 15.4, "li", "met1")
+    gate_bar(block, block_gates, 15, 15.4)
+    rect(block, "nsdm", -0.125, -0.125, 10.135, 15.125)
+    rect(block, "lvtn", -0.18, -0.18, 10.19, 15.18)
+
+    # multiplier straps
+    offsets = {
+        "rbs": (0.145, 2.925, 7.085, 9.865), "pg": (1.535, 8.475), "vss": (3.615, 6.395), "nb": (5.005,),
+    }
+    rows = {net: [block_y + u for u in values] for net, values in offsets.items()}
+    rbs_x, pg_x, vss_x, nb_x = 5.3, 17.0, 12.305, 11.3
+    for y in rows["rbs"]:
+        via_stack(cell, rbs_x, y, "met1", "met2")
+    wire(cell, "met2", rbs_x, rows["rbs"][0], rbs_x, rows["rbs"][-1], 0.3)
+    for y in rows["pg"]:
+        via_stack(cell, pg_x, y, "met1", "met2")
+    for y in rows["vss"]:
+        via_stack(cell, vss_x, y, "met1", "met3")
+    wire(cell, "met3", vss_x, bus_y, vss_x, rows["vss"][-1], 0.3)
+    via_stack(cell, vss_x, bus_y, "met1", "met3")
+    via_stack(cell, nb_x, rows["nb"][0], "met1", "met2")
+
+    # xrb up the west edge, rbs at its top head
+    resistor_row(cell, 0.3, 10.2, 1.0, [17.0], 2.0)
+    rect(cell, "met1", 0.3, bus_y - 0.16, 1.3, 10.3)
+    via_stack(cell, rbs_x, rows["rbs"][-1], "met2", "met4")
+    wire(cell, "met4", 0.8, rows["rbs"][-1], rbs_x, rows["rbs"][-1], 0.3)
+    wire(cell, "met4", 0.8, rows["rbs"][-1], 0.8, 30.35, 0.3)
+    via_stack(cell, 0.8, 30.35, "met1", "met4")
+
+    # start-up row
+    start_y, start_gate = 10.3, 12.7
+    starters = {}
+    sizes = {
+        "xmst": (2.0, 2, 1), "xsenseld": (4.1, 0.5, 2), "xkickld": (7.2, 0.5, 2), "xkick": (10.3, 1, 0.5),
+    }
+    for name, (x0, width, length) in sizes.items():
+        strips, gates = mos_row(cell, x0, start_y, width, length, 1, "nfet")
+        rect(cell, "poly", gates[0][0], start_y + width, gates[0][1], start_gate)
+        gate_contact(cell, *gates[0], start_gate)
+        starters[name] = strips, gates[0]
+    # sources to the bus; xkick's drain is its west strip
+    for name, k in (("xmst", 0), ("xsenseld", 0), ("xkickld", 0), ("xkick", 1)):
+        x = starters[name][0][k]
+        rect(cell, "met1", x - 0.115, bus_y, x + 0.115, start_y + 0.3)
+    rect(cell, "npc", 2.0, start_gate - 0.185, 11.38, start_gate + 0.185)
+    rect(cell, "nsdm", 1.875, start_y - 0.125, 11.505, start_y + 2.125)
+    ib_gates = [sum(starters[name][1]) / 2 for name in ("xmst", "xsenseld", "xkickld")]
+    rect(cell, "li", ib_gates[0] - 0.165, start_gate - 0.165, ib_gates[-1] + 0.165, start_gate + 0.165)
+    mst_drain = starters["xmst"][0][1]
+    rect(cell, "met1", mst_drain - 0.115, start_y + 1, mst_drain + 0.115, start_gate)
+    via_stack(cell, mst_drain, start_gate, "li", "met1")
+    wire(cell, "met2", 0.15, start_gate, ib_gates[0], start_gate, 0.3)
+    via_stack(cell, ib_gates[0], start_gate, "li", "met2")
+
+    # sense and kick up the west side
+    sense_x, kick_x = 2.3, 3.8
+    sense_drain = starters["xsenseld"][0][1]
+    rect(cell, "met1", sense_drain - 0.115, start_y + 0.3, sense_drain + 0.115, 11.6)
+    via_stack(cell, sense_drain, 11.6, "met1", "met2")
+    wire(cell, "met2", sense_x, 11.6, sense_drain, 11.6, 0.3)
+    via_stack(cell, sense_x, 11.6, "met2", "met3")
+    kick_drain = starters["xkickld"][0][1]
+    kick_gate = sum(starters["xkick"][1]) / 2
+    rect(cell, "met1", kick_drain - 0.115, start_y + 0.3, kick_drain + 0.115, start_gate)
+    via_stack(cell, kick_drain, start_gate, "met1", "met2")
+    via_stack(cell, kick_gate, start_gate, "li", "met2")
+    via_stack(cell, kick_x, start_gate, "met2", "met3")
+    wire(cell, "met2", kick_x, start_gate, kick_gate, start_gate, 0.3)
+    pg_drain = starters["xkick"][0][0]
+    rect(cell, "met1", pg_drain - 0.115, start_y + 0.3, pg_drain + 0.115, 11.6)
+    via_stack(cell, pg_drain, 11.6, "met1", "met2")
+    wire(cell, "met2", pg_drain, 11.6, pg_x, 11.6, 0.3)
+
+    # pmos row: xsense, xb4, xb3 and xb5 between dummies, xkickp to the west
+    pmos_y, pmos_w, pg_y = 25.2, 10, 24.8
+    vdd_y = pmos_y + pmos_w + TAP_GAP + 0.205
+    tap(cell, 0.3, vdd_y - 0.205, 32.3, vdd_y + 0.205, "n")
+    rect(cell, "nwell", 0.12, vdd_y - 0.44, 32.48, vdd_y + 0.44)
+    rect(cell, "nwell", 1.9, pg_y, 27.69, vdd_y)
+    strips, gates = mos_row(cell, 4.1, pmos_y, pmos_w, 2, 10, "pfet_lvt")
+    for i in (0, 9):
+        dummy_tie(cell, strips, gates, i, pmos_y + pmos_w, 1)
+    for k in (1, 3, 5, 7, 9):
+        rect(cell, "met1", strips[k] - 0.115, pmos_y + pmos_w - 0.2, strips[k] + 0.115, vdd_y)
+    gate_bar(cell, gates[1:9], pmos_y, pg_y)
+    kickp, kickp_gate = mos_row(cell, 2.3, pmos_y, 1, 0.5, 1, "pfet")
+    gate_bar(cell, kickp_gate, pmos_y, pg_y)
+    rect(cell, "met1", kickp[0] - 0.115, pmos_y + 0.5, kickp[0] + 0.115, vdd_y)
+
+    # pg: xb3 diode, the multiplier's drains, xkick
+    rect(cell, "met1", strips[6] - 0.115, pg_y, strips[6] + 0.115, pmos_y + 0.5)
+    via_stack(cell, strips[6], pg_y, "li", "met1")
+    via_stack(cell, pg_x, pg_y, "li", "met2")
+    wire(cell, "met2", pg_x, 11.6, pg_x, pg_y, 0.3)
+
+    # nb, tb, sense and kick from the row
+    for k in (4, 8):
+        rect(cell, "met1", strips[k] - 0.115, 24.04, strips[k] + 0.115, pmos_y + 0.5)
+        via_stack(cell, strips[k], 24.2, "met1", "met2")
+    wire(cell, "met2", nb_x, 24.2, strips[4], 24.2, 0.3)
+    wire(cell, "met2", nb_x, rows["nb"][0], nb_x, 24.2, 0.3)
+    tb_x = 19.3
+    wire(cell, "met2", tb_x, 24.2, strips[8], 24.2, 0.3)
+    via_stack(cell, tb_x, 24.2, "met2", "met3")
+    wire(cell, "met3", tb_x, tb_y, tb_x, 24.2, 0.3)
+    via_stack(cell, tb_x, tb_y, "li", "met3")
+    rect(cell, "met1", strips[2] - 0.115, pg_y, strips[2] + 0.115, pmos_y + 0.5)
+    via_stack(cell, strips[2], pg_y, "met1", "met3")
+    wire(cell, "met3", sense_x, pg_y, strips[2], pg_y, 0.3)
+    rect(cell, "li", sense_x - 0.165, pg_y - 0.165, sum(kickp_gate[0]) / 2, pg_y + 0.165)
+    via_stack(cell, sense_x, pg_y, "li", "met3")
+    wire(cell, "met3", sense_x, 11.6, sense_x, pg_y, 0.3)
+    rect(cell, "met1", kickp[1] - 0.115, 23.44, kickp[1] + 0.115, pmos_y + 0.5)
+    wire(cell, "met1", kickp[1], 23.6, kick_x, 23.6, 0.32)
+    via_stack(cell, kick_x, 23.6, "met1", "met3")
+    wire(cell, "met3", kick_x, start_gate, kick_x, 23.6, 0.3)
+
+    # substrate tap above the multiplier and the pair
+    tap(cell, 4.6, 23.4, 28.6, 23.81, "p")
+    wire(cell, "met3", vss_x, rows["vss"][-1], vss_x, 23.605, 0.3)
+    via_stack(cell, vss_x, 23.605, "met1", "met3")
+
+    # vdd from the load heads
+    rect(cell, "met2", 30.4, 22.4, 31.4, vdd_y + 0.205)
+    for x in (30.55, 30.9, 31.25):
+        rect(cell, "via", x - 0.075, vdd_y - 0.075, x + 0.075, vdd_y + 0.075)
+
+    label(cell, "met3", 0.3, 4.8, "inp")
+    label(cell, "met3", 0.3, 5.6, "inn")
+    label(cell, "met2", 32.3, upper, "outp")
+    label(cell, "met2", 32.3, lower, "outn")
+    label(cell, "met2", 0.3, start_gate, "ib")
+    label(cell, "met1", 16.0, vdd_y, "vdd")
+    label(cell, "met1", 16.0, 0.2, "vss")
+    cell.flatten(-1, True)
     return cell
 
 

@@ -10,7 +10,7 @@
 module shoal_rx(in, clk, vdd, vss);
     inout in, clk, vdd, vss;
     electrical in, clk, vdd, vss;
-    electrical ty, tz, pa, av, vctl, ca, cb;
+    electrical ty, tz, p1, p2, pa, av, vctl, d1, d2, d3, cb;
 
     // tia: second order, rune paper section 3.1
     parameter real vin0 = 0.85 from (0:inf);
@@ -19,10 +19,13 @@ module shoal_rx(in, clk, vdd, vss);
     parameter real fn = 1.5e9 from (0:inf);
     parameter real q = 0.7 from (0:inf);
 
-    // post-amplifier
+    // post-amplifier, a zero and up to three poles; a time constant of 0 leaves its corner out
     parameter real gpa = 10 from (0:inf);
     parameter real vlim = 0.5 from (0:inf);
-    parameter real fpa = 1e9 from (0:inf);
+    parameter real tau_pz = 0 from [0:inf);
+    parameter real tau_p1 = 160e-12 from (0:inf);
+    parameter real tau_p2 = 0 from [0:inf);
+    parameter real tau_p3 = 0 from [0:inf);
 
     // dc restore
     parameter real frc = 30e6 from (0:inf);
@@ -59,9 +62,11 @@ module shoal_rx(in, clk, vdd, vss);
         I(ty) <+ ddt(V(ty)) / wn - V(tz);
         I(tz) <+ ddt(V(tz)) / wn - (z0 * itia - V(ty)) + V(tz) / q;
 
-        // post-amplifier, tanh limit then one pole
+        // post-amplifier, tanh limit, then (1 + s tau_pz) / (1 + s tau_p1), and the other two poles
         p = vlim * tanh(gpa * V(ty) / vlim);
-        I(pa) <+ ddt(V(pa)) / (2 * `M_PI * fpa) + V(pa) - p;
+        I(p1) <+ ddt(V(p1)) * tau_p1 + V(p1) - p;
+        I(p2) <+ ddt(V(p2)) * tau_p2 + V(p2) - (tau_pz / tau_p1 * p + (1 - tau_pz / tau_p1) * V(p1));
+        I(pa) <+ ddt(V(pa)) * tau_p3 + V(pa) - V(p2);
 
         // rc average
         I(av) <+ ddt(V(av)) / (2 * `M_PI * frc) + V(av) - V(pa);
@@ -79,10 +84,14 @@ module shoal_rx(in, clk, vdd, vss);
         // integrator
         I(vctl) <+ ddt(cint * V(vctl)) - iota - ifloor;
 
-        // d2s decision, a symmetric lag, then the rise-fall imbalance of the last stages
+        // d2s decision, its delay, then the rise-fall imbalance of the last stages.
+        // the delay is three lags of tau_a / 3, each sliced again, because one slow lag still
+        // holds a third of the previous edge after half a period and turns that into jitter
         c1 = tanh((V(pa) - vos_d2s) / vcmp);
-        I(ca) <+ ddt(V(ca)) * tau_a + V(ca) - c1;
-        c2 = tanh(V(ca) / 0.05);
+        I(d1) <+ ddt(V(d1)) * tau_a / 3 + V(d1) - c1;
+        I(d2) <+ ddt(V(d2)) * tau_a / 3 + V(d2) - tanh(V(d1) / 0.05);
+        I(d3) <+ ddt(V(d3)) * tau_a / 3 + V(d3) - tanh(V(d2) / 0.05);
+        c2 = tanh(V(d3) / 0.05);
         tau_b = tau_f + (tau_r - tau_f) * (1 + c2) / 2;
         I(cb) <+ ddt(V(cb)) * tau_b + V(cb) - c2;
         I(clk, vss) <+ (V(clk, vss) - V(vdd, vss) * (1 + tanh(V(cb) / 0.05)) / 2) / rout;

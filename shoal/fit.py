@@ -1,5 +1,6 @@
 """Parameters of the behavioural model, fitted to block runs."""
 
+import itertools
 import math
 
 import numpy as np
@@ -14,6 +15,28 @@ def _finite(name, values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise FitError(f"{name}: empty, nan or inf")
     return values
+
+
+def _inside(name, value, low, high):
+    """Refuse a search's answer that sits on either end of its range."""
+    margin = 1e-6 * (high - low)
+    if value <= low + margin or value >= high - margin:
+        raise FitError(f"{name} lands on its search bound ({value:g}, range {low:g} to {high:g})")
+    return value
+
+
+def golden_section(error, low, high, name, steps=200):
+    """Minimum of error(x) on [low, high]; an answer at either end raises FitError."""
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = low, high
+    for _ in range(steps):
+        left = b - ratio * (b - a)
+        right = a + ratio * (b - a)
+        if error(left) < error(right):
+            b = right
+        else:
+            a = left
+    return _inside(name, (a + b) / 2, low, high)
 
 
 def second_order(f, magnitude, top=None):
@@ -54,43 +77,129 @@ def second_order_bandwidth(fn, q):
     return fn * math.sqrt(k + math.sqrt(k * k + 1))
 
 
-def single_pole(f, ratio, low=None, high=None):
-    """Pole of G / sqrt(1 + (f/fp)^2) fitted to a gain magnitude between low and high, G through its first point.
+# post-amplifier shape
 
-    The error is taken in log magnitude, so every decade counts alike. fp is found by
-    golden-section search over three decades about the sweep.
+def _corner(f, log_corner):
+    """0.5 ln(1 + (f/fc)^2) for each corner (rows) at each frequency (columns)."""
+    return 0.5 * np.log1p((f[None, :] / 10.0 ** np.asarray(log_corner, dtype=float)[:, None]) ** 2)
+
+
+def _shape_log(f, log_gain, zeros, poles):
+    return log_gain + _corner(f, zeros).sum(axis=0) - _corner(f, poles).sum(axis=0)
+
+
+def _refine(f, target, log_gain, zeros, poles, steps=300):
+    """Levenberg-Marquardt on log gain and log corner frequencies, least squares in log magnitude."""
+    theta = np.concatenate([[log_gain], zeros, poles])
+    count = len(zeros)
+    signs = np.concatenate([[0.0], np.ones(count), -np.ones(len(poles))])
+
+    def residual(values):
+        return _shape_log(f, values[0], values[1:1 + count], values[1 + count:]) - target
+
+    cost = float(np.sum(residual(theta) ** 2))
+    damping = 1e-3
+    for _ in range(steps):
+        ratio = (f[None, :] / 10.0 ** theta[1:, None]) ** 2
+        jacobian = np.vstack([np.ones_like(f), -signs[1:, None] * math.log(10) * ratio / (1 + ratio)]).T
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ residual(theta)
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)) + 1e-15 * np.eye(len(theta)), -gradient)
+        trial = theta + step
+        trial_cost = float(np.sum(residual(trial) ** 2))
+        if trial_cost < cost:
+            done = cost - trial_cost < 1e-14 * max(cost, 1e-30) or trial_cost < 1e-24
+            theta, cost = trial, trial_cost
+            damping = max(damping / 3, 1e-12)
+            if done:
+                break
+        else:
+            damping *= 4
+            if damping > 1e12:
+                break
+    return theta[0], theta[1:1 + count], theta[1 + count:]
+
+
+def post_amplifier(f, gain, low, high, per_decade=8):
+    """G, tz and the poles' time constants of G (1 + s tz) / ((1 + s t1)(1 + s t2)(1 + s t3)).
+
+    The gain magnitude is fitted between low and high by least squares in log magnitude. A zero
+    or pole that the response does not need is left out (time constant 0), so the form holds a
+    pole-zero pair, two poles, or both. Corners start from the best point of a grid from a decade
+    below low to a decade above high, where 'none' is a point too, and are then refined. A pole
+    refined to above that range is dropped, a zero and pole within 1% of each other cancel, and a
+    corner below the range raises FitError, because the sweep cannot show it.
+
+    Returns (G, tz, [t1, t2, t3], worst error in percent), with t1 the slowest pole.
     """
     f = _finite("frequency", f)
-    ratio = _finite("gain", ratio)
-    if f.shape != ratio.shape or np.any(ratio <= 0):
+    gain = _finite("gain", gain)
+    if f.shape != gain.shape or np.any(gain <= 0):
         raise FitError("frequency and gain differ in length, or the gain is not positive")
-    keep = (f >= (low or f[0])) & (f <= (high or f[-1]))
-    if np.count_nonzero(keep) < 5:
-        raise FitError(f"{np.count_nonzero(keep)} points to fit, at least 5 needed")
-    f, ratio = f[keep], ratio[keep]
+    keep = (f >= low) & (f <= high)
+    if np.count_nonzero(keep) < 12:
+        raise FitError(f"{np.count_nonzero(keep)} points between {low:g} and {high:g} Hz, at least 12 needed")
+    f, target = f[keep], np.log(gain[keep])
+    if target[-1] - target[0] > math.log(1 / math.sqrt(2)):
+        raise FitError(f"the gain does not fall 3 dB between {low:g} and {high:g} Hz, so no pole can be fitted")
 
-    def error(log_pole):
-        pole = 10 ** log_pole
-        model = ratio[0] * math.hypot(1, f[0] / pole) / np.hypot(1, f / pole)
-        return float(np.sum(np.log(model / ratio) ** 2))
+    floor, ceiling = math.log10(low) - 1, math.log10(high) + 1
+    grid = np.linspace(floor, ceiling, int(round((ceiling - floor) * per_decade)) + 1)
+    table = np.vstack([_corner(f, grid), np.zeros_like(f)])
+    none = len(grid)
+    triples = np.array(list(itertools.combinations_with_replacement(range(none + 1), 3)))
+    poles = table[triples].sum(axis=1)
+    best = (math.inf, None, None)
+    for zero in range(none + 1):
+        rest = target[None, :] - table[zero][None, :] + poles
+        cost = np.sum((rest - rest.mean(axis=1, keepdims=True)) ** 2, axis=1)
+        k = int(np.argmin(cost))
+        if cost[k] < best[0]:
+            best = (cost[k], zero, triples[k])
+    _, zero, triple = best
+    zeros = [grid[zero]] if zero != none else []
+    pole_list = [grid[k] for k in triple if k != none]
+    log_gain = float(np.mean(target - _shape_log(f, 0.0, zeros, pole_list)))
 
-    low_log, high_log = math.log10(f[0]) - 1, math.log10(f[-1]) + 2
-    golden = (math.sqrt(5) - 1) / 2
-    for _ in range(200):
-        a = high_log - golden * (high_log - low_log)
-        b = low_log + golden * (high_log - low_log)
-        if error(a) < error(b):
-            high_log = b
-        else:
-            low_log = a
-    return 10 ** ((low_log + high_log) / 2)
+    for _ in range(6):
+        if not pole_list:
+            raise FitError("no pole is left in the fit")
+        log_gain, refined_zeros, refined_poles = _refine(f, target, log_gain, zeros, pole_list)
+        zeros, pole_list = list(refined_zeros), list(refined_poles)
+        if min(zeros + pole_list) < floor:
+            raise FitError(f"a corner at {10 ** min(zeros + pole_list):g} Hz lies below the sweep")
+        changed = False
+        if zeros and zeros[0] > ceiling:
+            zeros, changed = [], True
+        above = [pole for pole in pole_list if pole > ceiling]
+        if above:
+            pole_list, changed = [pole for pole in pole_list if pole <= ceiling], True
+        if zeros and pole_list:
+            nearest = min(pole_list, key=lambda pole: abs(pole - zeros[0]))
+            if abs(nearest - zeros[0]) < math.log10(1.01):
+                pole_list.remove(nearest)
+                zeros, changed = [], True
+        if not changed:
+            break
+    else:
+        raise FitError("the post-amplifier fit does not settle on a set of corners")
+    if not pole_list:
+        raise FitError("no pole is left in the fit")
 
+    worst = 100 * (math.exp(float(np.max(np.abs(_shape_log(f, log_gain, zeros, pole_list) - target)))) - 1)
+    constants = sorted((1 / (2 * math.pi * 10 ** pole) for pole in pole_list), reverse=True)
+    constants += [0.0] * (3 - len(constants))
+    tz = 1 / (2 * math.pi * 10 ** zeros[0]) if zeros else 0.0
+    return math.exp(log_gain), tz, constants, worst
+
+
+# post-amplifier limit
 
 def tanh_limit(x, y, slope):
     """Limit L of y = L tanh(slope x / L) that fits a swept transfer, with the slope at its middle known.
 
     The curve is centred on its value at x = 0 first. L is found by golden-section search on the
-    squared error.
+    squared error, between a fifth of the swing and 50 times it.
     """
     x = _finite("sweep", x)
     y = _finite("transfer", y)
@@ -106,16 +215,7 @@ def tanh_limit(x, y, slope):
     def error(limit):
         return float(np.sum((y - limit * np.tanh(slope * x / limit)) ** 2))
 
-    low, high = 0.2 * span, 50 * span
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(200):
-        a = high - ratio * (high - low)
-        b = low + ratio * (high - low)
-        if error(a) < error(b):
-            high = b
-        else:
-            low = a
-    return abs((low + high) / 2)
+    return abs(golden_section(error, 0.2 * span, 50 * span, "tanh limit"))
 
 
 def sink_law(v1, i1, v2, i2, width=0.05):
@@ -132,13 +232,14 @@ def sink_law(v1, i1, v2, i2, width=0.05):
     low, high = v1 - 2.0, v1 + 0.2
     if mismatch(low) > 0 or mismatch(high) < 0:
         raise FitError("no threshold fits the two sink points")
+    a, b = low, high
     for _ in range(200):
-        middle = (low + high) / 2
+        middle = (a + b) / 2
         if mismatch(middle) > 0:
-            high = middle
+            b = middle
         else:
-            low = middle
-    vt = (low + high) / 2
+            a = middle
+    vt = _inside("sink threshold", (a + b) / 2, low, high)
     return i1 / overdrive(v1, vt) ** 2, vt
 
 
@@ -160,17 +261,38 @@ def comparator_lags(rise_delay, fall_delay, last_stage=100e-12):
     return tau_a, tau_r, tau_f
 
 
-def noise_samples(density, step, count, seed):
-    """Samples of a white current noise of one-sided density `density` (A/sqrt(Hz)), held at `step`.
+# seeded noise
 
-    The variance of a sequence at rate 1/step is density^2 / (2 step) for the same one-sided
-    density below the rate's Nyquist frequency.
+def shaped_noise(f, density, step, count, seed):
+    """Samples, `step` apart, of a current noise whose one-sided density follows density(f) in A/sqrt(Hz).
+
+    Seeded white samples are filtered in one FFT by density(f) / sqrt(2 step), which gives that
+    density below the samples' Nyquist frequency. The PWL source ramps from sample to sample,
+    which weights the density by sinc^2(f step), so the filter also divides that out. The
+    density is interpolated in log-log between the given points and must reach Nyquist; the
+    mean is removed.
     """
-    if density < 0 or step <= 0 or count < 2:
-        raise FitError("noise needs a density, a step and at least two samples")
-    generator = np.random.default_rng(seed)
-    return generator.standard_normal(count) * density / math.sqrt(2 * step)
+    f = _finite("frequency", f)
+    density = _finite("density", density)
+    if f.shape != density.shape or f.size < 2 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise FitError("noise spectrum: frequencies must rise from above zero, one density each")
+    if np.any(density < 0):
+        raise FitError("noise spectrum: negative density")
+    if step <= 0 or count < 2:
+        raise FitError("noise needs a step and at least two samples")
+    nyquist = 0.5 / step
+    if f[-1] < nyquist * (1 - 1e-9):
+        raise FitError(f"noise spectrum ends at {f[-1]:g} Hz, below the samples' Nyquist frequency {nyquist:g} Hz")
 
+    bins = np.fft.rfftfreq(count, step)
+    shaped = np.exp(np.interp(np.log(np.maximum(bins, f[0])), np.log(f), np.log(np.maximum(density, 1e-300))))
+    shaped /= np.sinc(bins * step) ** 2
+    shaped[0] = 0.0
+    white = np.random.default_rng(seed).standard_normal(count)
+    return np.fft.irfft(np.fft.rfft(white) * shaped, count) / math.sqrt(2 * step)
+
+
+# clock figures
 
 def high_fraction(t, v, threshold, start, stop):
     """Share of [start, stop] during which v is above threshold, in percent.

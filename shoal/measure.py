@@ -141,6 +141,28 @@ def recovery_figures(t, v, vdd, event, low=46.0, high=54.0):
     }
 
 
+def settle_time(t, y, start, stop, tolerance=0.05, period=4e-9, step=10e-12):
+    """Time after which y, averaged over one period, stays within tolerance of its average over [start, stop].
+
+    The average over a period takes out what the light itself puts on a common mode.
+    """
+    final = average(t, y, start, stop)
+    if final == 0:
+        raise MeasureError("the settled value is zero")
+    grid = np.arange(t[0], t[-1], step)
+    width = int(round(period / step))
+    if len(grid) <= width:
+        raise MeasureError("the record is shorter than one period")
+    running = np.convolve(np.interp(grid, t, y), np.ones(width) / width, mode="valid")
+    ends = grid[width - 1:]
+    outside = np.nonzero(np.abs(running - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return float(ends[0])
+    if outside[-1] == len(ends) - 1:
+        raise MeasureError("the record ends outside the settled band")
+    return float(ends[outside[-1] + 1])
+
+
 def average(t, y, start, stop):
     """Time average of y over [start, stop]."""
     inside = (t >= start) & (t <= stop)
@@ -266,6 +288,70 @@ def loop_offset(current, difference):
     return float(np.interp(0.0, current, difference)) / -slope
 
 
+def first_fall(f, magnitude):
+    """First frequency at which a response falls 3 dB below its first point, by log interpolation."""
+    if np.any(magnitude <= 0):
+        raise MeasureError("response magnitude is zero or negative")
+    relative = 20 * np.log10(magnitude / magnitude[0])
+    below = np.nonzero(relative < -3)[0]
+    if len(below) == 0:
+        raise MeasureError("no -3 dB crossing in the sweep")
+    k = below[0]
+    fa, fb = np.log10(f[k - 1]), np.log10(f[k])
+    ra, rb = relative[k - 1], relative[k]
+    return 10 ** (fa + (-3 - ra) * (fb - fa) / (rb - ra))
+
+
+def slope_at_zero(x, y):
+    """dy/dx at x = 0 of a swept transfer, from the two points either side."""
+    if not x[0] < 0 < x[-1]:
+        raise MeasureError("the sweep does not straddle zero")
+    k = int(np.searchsorted(x, 0.0))
+    high = k + 1 if x[k] == 0 else k
+    return float((y[high] - y[k - 1]) / (x[high] - x[k - 1]))
+
+
+def decision_figures(t, decision, clock, vdd, z, start, stop, step_ua=0.1):
+    """Duty moved per uA of input offset, and clk's skew, from the decision waveform.
+
+    decision is pan - pap, which rises with the light, and clk is high while it is
+    positive. An input offset of i moves the decision level by z i, so the duty
+    moved per uA is the change in the share of time that decision stays above
+    -z i and +z i, over 2 i. Skew is clk's rise delay from the decision's upward
+    crossing less its fall delay from the downward one, averaged over the window.
+    """
+    if z <= 0:
+        raise MeasureError(f"transimpedance {z:g} Ohm is not positive")
+    shift = z * step_ua * 1e-6
+    grid = np.arange(start, stop, 0.25e-12)
+    if t[0] > start or t[-1] < stop:
+        raise MeasureError(f"record {t[0] * 1e9:g} to {t[-1] * 1e9:g} ns does not hold the window")
+    sampled = np.interp(grid, t, decision)
+    more = np.mean(sampled > -shift)
+    less = np.mean(sampled > shift)
+    per_ua = 100 * (more - less) / (2 * step_ua)
+
+    ups = crossings(t, decision, 0.0, rising=True)
+    downs = crossings(t, decision, 0.0, rising=False)
+    rises = crossings(t, clock, vdd / 2, rising=True)
+    falls = crossings(t, clock, vdd / 2, rising=False)
+
+    def delays(causes, effects):
+        found = []
+        for cause in causes[(causes >= start) & (causes <= stop)]:
+            after = effects[effects > cause]
+            if len(after) == 0 or after[0] - cause > PERIOD / 2:
+                raise MeasureError(f"no clk edge within half a period of the crossing at {cause * 1e9:.3f} ns")
+            found.append(after[0] - cause)
+        if len(found) < 2:
+            raise MeasureError(f"{len(found)} crossings of the decision in the window")
+        return float(np.mean(found))
+
+    rise_delay, fall_delay = delays(ups, rises), delays(downs, falls)
+    return {"duty_per_ua_pct": per_ua, "rise_delay_ps": 1e12 * rise_delay, "fall_delay_ps": 1e12 * fall_delay,
+            "skew_ps": 1e12 * (rise_delay - fall_delay)}
+
+
 def bandwidth_error_pct(model, extracted):
     """Size of the model's bandwidth error against the extracted transistors, in percent.
 
@@ -305,6 +391,16 @@ def run_duty(folder):
         "power_mw": 1e3 * vdd * -average(t, supply_current, 500e-9, 700e-9),
         "swing_mv": 1e3 * peak_to_peak(t, pap - pan, 500e-9, 700e-9),
     })
+    t_sink, (light, sink, floor) = read_wrdata(folder / "sink.dat", 3)
+    t_bias, (first_p, first_n) = read_wrdata(folder / "bias.dat", 2)
+    # each stage's load drop, set by its self-biased tail current
+    pa1_ready = settle_time(t_bias, vdd - (first_p + first_n) / 2, 500e-9, 700e-9)
+    pa2_ready = settle_time(t, vdd - (pap + pan) / 2, 500e-9, 700e-9)
+    _print({
+        "sink_shortfall_ua": 1e6 * (average(t_sink, light, 500e-9, 700e-9) - average(t_sink, sink, 500e-9, 700e-9)),
+        "floor_current_na": 1e9 * abs(average(t_sink, floor, 500e-9, 700e-9)),
+        "bias_ready_ns": 1e9 * max(pa1_ready, pa2_ready),
+    })
 
 
 def run_tia_ac(folder):
@@ -335,6 +431,29 @@ def run_offset(folder):
     })
 
 
+def run_chain(folder):
+    vdd = float(_environment("SIGNOFF_VDD"))
+    f, (tia, chain) = read_wrdata(folder / "chain_ac.dat", 2)
+    current, (transfer,) = read_wrdata(folder / "chain_dc.dat", 1)
+    z = slope_at_zero(current, transfer)
+    if z <= 0:
+        raise MeasureError("the decision does not rise with the light")
+    _print({"chain_z_kohm": z / 1e3, "chain_bw_mhz": first_fall(f, chain) / 1e6,
+            "z250_kohm": _at_frequency(f, chain, 250e6) / 1e3, "tia_bw_mhz": first_fall(f, tia) / 1e6})
+    skews = []
+    for name in ("small", "large"):
+        t, (decision, clock) = read_wrdata(folder / f"chain_{name}.dat", 2)
+        figures = decision_figures(t, decision, clock, vdd, z, *CHAIN_WINDOW)
+        _print(figures)
+        skews.append(figures["skew_ps"])
+    _print({"skew_spread_ps": abs(skews[1] - skews[0])})
+
+
+# the chain's transients settle from their first level by 20 ns; the record runs to 64 ns, so a crossing
+# near 60 ns still has its clk edge
+CHAIN_WINDOW = (20e-9, 60e-9)
+PERIOD = 4e-9
+
 # light returns at 800 ns after 300 ns of darkness, and steps from 10.6 to 42.5 uA at 500 ns
 LIGHT_BACK = 800e-9
 LIGHT_STEP = 500e-9
@@ -354,7 +473,7 @@ def run_light_step(folder):
     run_light(folder, LIGHT_STEP)
 
 
-BENCHES = {"duty": run_duty, "tia_ac": run_tia_ac, "loop": run_loop, "noise": run_noise, "offset": run_offset,
+BENCHES = {"chain": run_chain, "duty": run_duty, "tia_ac": run_tia_ac, "loop": run_loop, "noise": run_noise, "offset": run_offset,
            "light_loss": run_light_loss, "light_step": run_light_step}
 
 

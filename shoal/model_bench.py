@@ -29,6 +29,16 @@ RECORD = 1.2e-6
 WINDOW = (0.6e-6, 1.2e-6)
 IPH_AC = ("10.6u", "42.5u")
 
+# the receiver and the model under the same light and noise samples, 200 rising edges after 450 ns
+JITTER_IPH = "10.6u"
+JITTER_RECORD = 1.26e-6
+JITTER_START = 450e-9
+JITTER_EDGES = 200
+
+NOISE_BAND = (10e3, 1e9)
+POST_AMPLIFIER_BAND = (10e6, 2e9)
+JOBS = 4
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
@@ -117,7 +127,12 @@ def integrator_capacitance(folder, header, netlist):
 
 
 def _chain(folder, header, netlist):
-    run_deck(folder, "TIA, pa1 and pa2 chain", deck_body(BENCHES / "model_chain.sp"), header, netlist)
+    # the fit reads the chain's ac and dc sweeps only, so its two transients are left out
+    body = deck_body(BENCHES / "chain.sp", replace={
+        "tran 2p 64n 0 10p": "",
+        "wrdata chain_small.dat decision v(clk)": "",
+        "wrdata chain_large.dat decision v(clk)": ""})
+    run_deck(folder, "chain from the photodiode to the decision", body, header, netlist)
     return {"chain_ac": measure.read_wrdata(folder / "chain_ac.dat", 2),
             "chain_dc": measure.read_wrdata(folder / "chain_dc.dat", 1)}
 
@@ -171,13 +186,6 @@ def _d2s_offset(folder, header, netlist):
     return {"d2s_offset_mv": need(found, ["offset_mv"], "d2s_offset")[0]}
 
 
-def _noise(folder, header, netlist):
-    run_deck(folder, "receiver noise", deck_body(BENCHES / "noise.sp"), header, netlist)
-    f, (density,) = measure.read_wrdata(folder / "noise.dat", 1)
-    f_gain, (gain,) = measure.read_wrdata(folder / "gain.dat", 1)
-    return {"irn_a": measure.input_referred_noise(f, density, f_gain, gain), "noise_band_hz": float(f[-1] - f[0])}
-
-
 def _cint(folder, header, netlist):
     return {"cint_f": integrator_capacitance(folder, header, netlist)}
 
@@ -191,33 +199,73 @@ def _tia_ac(iph):
 
 
 BLOCK_RUNS = {"dcr_open": _dcr_open, "chain": _chain, "d2s_skew": _d2s_skew, "d2s_offset": _d2s_offset,
-              "dcr_boost": _dcr_boost, "dcr_floor": _dcr_floor, "dcr_offset": _dcr_offset, "noise": _noise,
+              "dcr_boost": _dcr_boost, "dcr_floor": _dcr_floor, "dcr_offset": _dcr_offset,
               "cint": _cint, **{f"tia_ac_{iph}": _tia_ac(iph) for iph in IPH_AC}}
 
 
-def block_runs(folder, header, netlist, workers=4):
-    """Every block run at the corner, a few ngspice runs at a time, each on one thread."""
-    folder = Path(folder)
-    raw = {}
-    with ThreadPoolExecutor(workers) as pool:
-        runs = {name: pool.submit(run, folder / name, header, netlist) for name, run in BLOCK_RUNS.items()}
-        for name, future in runs.items():
-            raw.update(future.result())
-    return raw
+def noise_spectrum(folder, header, netlist):
+    """The receiver's noise at pap - pan and its gain to there, from 10 kHz to past 5 GHz.
+
+    The noise testbench stops at 1 GHz, and the seeded source needs its density up to the
+    Nyquist frequency of its steps. .noise puts its points on 10 kHz times 10^(k/20), so
+    the sweep is asked for up to 6 GHz to hold one past 5 GHz.
+    """
+    body = deck_body(BENCHES / "noise.sp", replace={
+        "noise v(xdut.xcore.pap, xdut.xcore.pan) iph dec 20 10k 1g":
+            "noise v(xdut.xcore.pap, xdut.xcore.pan) iph dec 20 10k 6g",
+        "ac dec 20 10k 1g": "ac dec 20 10k 6g"})
+    run_deck(folder, "receiver noise to 6 GHz", body, header, netlist)
+    frequency, (output,) = measure.read_wrdata(Path(folder) / "noise.dat", 1)
+    f_gain, (gain,) = measure.read_wrdata(Path(folder) / "gain.dat", 1)
+    return frequency, output, log_interpolate(frequency, f_gain, gain)
+
+
+def log_interpolate(f, f_known, known):
+    if np.any(known <= 0) or f[0] < f_known[0] * (1 - 1e-6) or f[-1] > f_known[-1] * (1 + 1e-6):
+        raise BenchError("gain does not cover the noise sweep, or is not positive")
+    return np.exp(np.interp(np.log(f), np.log(f_known), np.log(known)))
+
+
+def input_density(output, gain):
+    """The input-referred density d(f) = onoise(f) / |Z(f)|."""
+    if np.any(gain <= 0) or np.any(output < 0):
+        raise BenchError("noise or gain is negative or zero")
+    return output / gain
+
+
+def receiver_jitter(folder, header, netlist, vdd, source):
+    """Rising-edge jitter of the transistor receiver under the seeded noise source."""
+    ratio = 10 ** (EXTINCTION_DB / 10)
+    body = source + deck_body(BENCHES / "duty.sp", {"iph": JITTER_IPH, "extinction": f"{ratio:g}"}, replace={
+        "tran 10p 700n 0 20p": f"tran 10p {JITTER_RECORD * 1e9:g}n 0 20p",
+        "wrdata duty.dat v(clk) i(vdd) v(xdut.xcore.pap) v(xdut.xcore.pan)":
+            "wrdata rx_jitter.dat v(clk) v(xdut.xcore.pap) v(xdut.xcore.pan)"})
+    run_deck(folder, "receiver under seeded input noise", body, header, netlist)
+    t, (clock, _, _) = measure.read_wrdata(Path(folder) / "rx_jitter.dat", 3)
+    return jitter_of(t, clock, vdd)
+
+
+def jitter_of(t, clock, vdd):
+    edges = measure.crossings(t, clock, vdd / 2, rising=True)
+    edges = edges[edges > JITTER_START]
+    if edges.size < JITTER_EDGES:
+        raise BenchError(f"{edges.size} rising edges after {JITTER_START * 1e9:g} ns, {JITTER_EDGES} needed")
+    return fit.edge_jitter(edges[:JITTER_EDGES], PERIOD)
 
 
 # fit
 
 def fit_parameters(raw):
-    """The model's parameters from the block runs; none comes from a closed-loop receiver figure."""
+    """The model's parameters from the block runs, and the post-amplifier's fit error in percent.
+
+    None comes from a closed-loop receiver figure.
+    """
     frequency, (tia, chain) = raw["chain_ac"]
-    z0, fn, q = fit.second_order(frequency, tia, top=1.5 * first_fall(frequency, tia))
-    # pa2's loads and d2s's input give the chain a pole near 100 MHz, well below the TIA's,
-    # so the chain over the TIA is fitted where the clock's first harmonics lie
-    fpa = fit.single_pole(frequency, chain / tia, high=1e9)
+    z0, fn, q = fit.second_order(frequency, tia, top=1.5 * measure.first_fall(frequency, tia))
+    _, tau_pz, (tau_p1, tau_p2, tau_p3), worst = fit.post_amplifier(frequency, chain / tia, *POST_AMPLIFIER_BAND)
 
     current, (transfer,) = raw["chain_dc"]
-    slope = float(np.interp(0.0, current[1:-1], (transfer[2:] - transfer[:-2]) / (current[2:] - current[:-2])))
+    slope = measure.slope_at_zero(current, transfer)
     if slope <= 0:
         raise fit.FitError(f"chain transfer falls with the light (slope {slope:g} V/A)")
     vlim = fit.tanh_limit(current, transfer, slope)
@@ -230,9 +278,10 @@ def fit_parameters(raw):
     if raw["floor_v"] <= 0 or floor_current <= 0:
         raise fit.FitError("floor run shows no floor")
 
-    return {
+    parameters = {
         "z0": z0, "fn": fn, "q": q,
-        "gpa": slope / z0, "vlim": vlim, "fpa": fpa,
+        "gpa": slope / z0, "vlim": vlim,
+        "tau_pz": tau_pz, "tau_p1": tau_p1, "tau_p2": tau_p2, "tau_p3": tau_p3,
         "frc": raw["rc_pole_mhz"] * 1e6,
         "gm": abs(raw["gm_ota_us"]) * 1e-6,
         "iup": abs(raw["up_ua"]) * 1e-6, "idn": abs(raw["down_ua"]) * 1e-6,
@@ -244,6 +293,7 @@ def fit_parameters(raw):
         "ksink": ksink, "vtsink": vtsink,
         "tau_a": tau_a, "tau_r": tau_r, "tau_f": tau_f,
     }
+    return parameters, {"pa_fit_error_pct": worst}
 
 
 # model runs
@@ -255,29 +305,29 @@ def model_card(parameters):
 
 def light(power_uw, extinction_db):
     """Low and high photocurrent of the light at an average optical power."""
-    average = RESPONSIVITY * power_uw * 1e-6
+    return light_current(RESPONSIVITY * power_uw * 1e-6, extinction_db)
+
+
+def amperes(text):
+    """A photocurrent written as the decks write it (10.6u) in amperes."""
+    return float(text.replace("u", "e-6"))
+
+
+def light_current(average, extinction_db):
     ratio = 10 ** (extinction_db / 10)
     return 2 * average / (ratio + 1), 2 * average * ratio / (ratio + 1)
 
 
-def noise_source(density, record, seed):
-    count = int(record / NOISE_STEP) + 1
-    samples = fit.noise_samples(density, NOISE_STEP, count, seed)
+def input_noise(spectrum, record, seed=NOISE_SEED):
+    """Seeded noise samples at NOISE_STEP over a record, shaped to the input-referred spectrum."""
+    frequency, density = (np.asarray(values, dtype=float) for values in spectrum)
+    return fit.shaped_noise(frequency, density, NOISE_STEP, int(round(record / NOISE_STEP)) + 1, seed)
+
+
+def noise_source(samples):
     pairs = [f"{k * NOISE_STEP:.4e} {value:.4e}" for k, value in enumerate(samples)]
     lines = ["+ " + " ".join(pairs[k:k + 100]) for k in range(0, len(pairs), 100)]
     return "inoise vdd in pwl(\n" + "\n".join(lines) + ")\n"
-
-
-def first_fall(frequency, magnitude, ratio=1 / math.sqrt(2)):
-    """First frequency at which the magnitude falls below ratio times its first point, by log interpolation."""
-    relative = magnitude / magnitude[0]
-    below = np.nonzero(relative < ratio)[0]
-    if below.size == 0 or below[0] == 0:
-        raise fit.FitError("the sweep does not hold the -3 dB point")
-    k = below[0]
-    fa, fb = math.log10(frequency[k - 1]), math.log10(frequency[k])
-    ra, rb = relative[k - 1], relative[k]
-    return 10 ** (fa + (ratio - ra) * (fb - fa) / (rb - ra))
 
 
 def model_ac(folder, parameters, vdd, iph):
@@ -290,19 +340,34 @@ def model_ac(folder, parameters, vdd, iph):
     return measure.transimpedance_figures(frequency, magnitude)["bw_mhz"]
 
 
-def model_transient(folder, parameters, vdd, power_uw, extinction_db, density, record=RECORD,
-                    window=WINDOW, seed=NOISE_SEED):
-    """Duty (share of time high), per-cycle extremes and edge jitter of the model under light."""
-    low, high = light(power_uw, extinction_db)
+def model_transfer(folder, parameters, vdd, iph, sweep):
+    """|u| per ampere at in, the model's transfer to its decision node pa."""
+    body = (f"vdd vdd 0 {vdd}\niph vdd in dc {iph} ac 1\nnrx in clk vdd 0 rx\n" + model_card(parameters) +
+            "cload clk 0 50f\n.control\n"
+            f"pre_osdi {OSDI}\nset num_threads=1\nop\nac {sweep}\n"
+            "let transfer = abs(v(nrx#pa))\nwrdata model_transfer.dat transfer\n.endc\n.end\n")
+    run_deck(folder, "model transfer to u", body)
+    frequency, (magnitude,) = measure.read_wrdata(Path(folder) / "model_transfer.dat", 1)
+    return frequency, magnitude
+
+
+def open_loop(parameters):
+    # a 1 F integrator holds vctl at its operating point at every frequency of an ac sweep,
+    # which opens the loop as benches/chain.sp does with its parked sink
+    return {**parameters, "cint": 1.0}
+
+
+def model_transient(folder, parameters, vdd, low, high, samples, record=RECORD, window=WINDOW):
+    """Duty (share of time high), per-cycle extremes and edge jitter of the model under light and noise."""
     body = (f"vdd vdd 0 {vdd}\n"
             f"iph vdd in pulse({low:.6g} {high:.6g} 0 {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})\n"
-            + noise_source(density, record, seed) +
+            + noise_source(samples) +
             "nrx in clk vdd 0 rx\n" + model_card(parameters) +
             "cload clk 0 50f\n.control\n"
             f"pre_osdi {OSDI}\nset num_threads=1\ntran 5p {record:.6g} 0 10p\n"
-            "wrdata model_tran.dat v(clk) v(nrx#vctl)\n.endc\n.end\n")
+            "wrdata model_tran.dat v(clk) v(nrx#vctl) v(nrx#pa)\n.endc\n.end\n")
     run_deck(folder, "model transient", body)
-    t, (clock, vctl) = measure.read_wrdata(Path(folder) / "model_tran.dat", 2)
+    t, (clock, vctl, _) = measure.read_wrdata(Path(folder) / "model_tran.dat", 3)
     start, stop = window
     result = {"duty_pct": fit.high_fraction(t, clock, vdd / 2, start, stop),
               "vctl_v": float(np.interp(stop, t, vctl))}
@@ -314,9 +379,19 @@ def model_transient(folder, parameters, vdd, power_uw, extinction_db, density, r
     return result
 
 
-def noise_density(raw):
-    """White input density that gives the noise testbench's input-referred rms over its band."""
-    return raw["irn_a"] / math.sqrt(raw["noise_band_hz"])
+def model_jitter(folder, parameters, vdd, samples):
+    """Rising-edge jitter of the model under the light and record of the receiver's jitter run."""
+    low, high = light_current(amperes(JITTER_IPH), EXTINCTION_DB)
+    model_transient(folder, parameters, vdd, low, high, samples, record=JITTER_RECORD,
+                    window=(JITTER_START, JITTER_RECORD))
+    t, (clock, _, _) = measure.read_wrdata(Path(folder) / "model_tran.dat", 3)
+    return jitter_of(t, clock, vdd)
+
+
+def error_pct(model, transistors, name):
+    if transistors <= 0 or model < 0:
+        raise BenchError(f"{name}: model {model:g} against transistors {transistors:g}")
+    return 100 * abs(model - transistors) / transistors
 
 
 def print_figures(values):
@@ -324,48 +399,116 @@ def print_figures(values):
         print(f"{name} = {value:.6g}")
 
 
+def bench(folder, header, netlist, vdd, jobs=JOBS, jitter=False):
+    """Every run of the model testbench at one corner: its figures, and the fit for parameters.json.
+
+    With jitter, the transistor receiver and the model also run under the same seeded input noise.
+    """
+    folder = Path(folder)
+    pool = ThreadPoolExecutor(jobs)
+    try:
+        # the transistor transient is the longest run, and it needs only the noise spectrum, so
+        # the noise run goes first and that transient starts ahead of the block runs
+        frequency, output, gain = noise_spectrum(folder / "blocks" / "noise", header, netlist)
+        density = input_density(output, gain)
+        if jitter:
+            jitter_samples = input_noise((frequency, density), JITTER_RECORD)
+            receiver_run = pool.submit(receiver_jitter, folder / "receiver_jitter", header, netlist, vdd,
+                                       noise_source(jitter_samples))
+
+        blocks = [pool.submit(run, folder / "blocks" / name, header, netlist) for name, run in BLOCK_RUNS.items()]
+        raw = {}
+        for future in blocks:
+            raw.update(future.result())
+        parameters, notes = fit_parameters(raw)
+
+        iph = amperes(JITTER_IPH)
+        bandwidths = {name: pool.submit(model_ac, folder / f"model_ac_{name}", parameters, vdd, amperes(name))
+                      for name in IPH_AC}
+        noise_ac = pool.submit(model_transfer, folder / "model_noise_ac", parameters, vdd, iph, "dec 20 10k 6g")
+        chain_ac = pool.submit(model_transfer, folder / "model_chain_ac", open_loop(parameters), vdd, iph,
+                               "dec 50 1e7 2e10")
+        samples = input_noise((frequency, density), RECORD)
+        duties = {power: pool.submit(model_transient, folder / f"model_{power:g}uw", parameters, vdd,
+                                     *light(power, EXTINCTION_DB), samples) for power in POWERS_UW}
+        if jitter:
+            model_run = pool.submit(model_jitter, folder / "model_jitter", parameters, vdd, jitter_samples)
+
+        values = {"z0_kohm": parameters["z0"] / 1e3, "fn_ghz": parameters["fn"] / 1e9, "q": parameters["q"],
+                  **{f"{name}_ps": parameters[name] * 1e12 for name in ("tau_pz", "tau_p1", "tau_p2", "tau_p3")},
+                  **notes,
+                  "vos_ota_mv": parameters["vos_ota"] * 1e3, "vos_d2s_mv": parameters["vos_d2s"] * 1e3,
+                  "input_noise_100mhz_pa": 1e12 * float(log_interpolate(np.array([100e6]), frequency, density)[0])}
+        lines = [values]
+
+        for name, future in bandwidths.items():
+            extracted = raw[f"extracted_bw_mhz_{name}"]
+            lines.append({"model_bw_mhz": future.result(), "extracted_bw_mhz": extracted,
+                          "bw_error_pct": measure.bandwidth_error_pct(future.result(), extracted)})
+
+        chain_f, (_, chain) = raw["chain_ac"]
+        model_f, model_chain = chain_ac.result()
+        model_bw, rx_bw = measure.first_fall(model_f, model_chain), measure.first_fall(chain_f, chain)
+        lines.append({"model_chain_bw_mhz": model_bw / 1e6, "chain_bw_mhz": rx_bw / 1e6,
+                      "chain_bw_error_pct": measure.bandwidth_error_pct(model_bw, rx_bw)})
+
+        band = (frequency >= NOISE_BAND[0] * (1 - 1e-9)) & (frequency <= NOISE_BAND[1] * (1 + 1e-9))
+        model_gain = log_interpolate(frequency[band], *noise_ac.result())
+        rx_noise = measure.integrated_noise(frequency[band], output[band])
+        model_noise = measure.integrated_noise(frequency[band], model_gain * density[band])
+        lines.append({"model_noise_mv": 1e3 * model_noise, "rx_noise_mv": 1e3 * rx_noise,
+                      "noise_error_pct": error_pct(model_noise, rx_noise, "noise")})
+
+        for power, future in duties.items():
+            result = future.result()
+            label = f"{power:g}uw".replace(".", "p")
+            lines.append({f"duty_{label}_pct": result["duty_pct"],
+                          **{f"{name}_{label}": value for name, value in result.items() if name != "duty_pct"},
+                          "duty_pct": result["duty_pct"]})
+
+        if jitter:
+            rx_jitter, jitter_model = receiver_run.result(), model_run.result()
+            lines.append({"rx_jitter_ps": 1e12 * rx_jitter, "model_jitter_ps": 1e12 * jitter_model,
+                          "jitter_error_pct": error_pct(jitter_model, rx_jitter, "jitter")})
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown()
+    record = {"parameters": parameters, "vdd": vdd,
+              "noise": {"frequency_hz": frequency.tolist(), "density": density.tolist()}}
+    return lines, record
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="fit the receiver's model at one corner and run it")
-    parser.parse_args(argv)
+    parser.add_argument("--jitter", action="store_true",
+                        help="also run the transistor receiver and the model under the same seeded input noise")
+    arguments = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
+        jobs = int(os.environ.get("MODEL_JOBS", JOBS))
     except (KeyError, ValueError) as error:
         print(f"model: signoff's environment is incomplete: {error}", file=sys.stderr)
+        return 1
+    if jobs < 1:
+        print(f"model: MODEL_JOBS is {jobs}, at least 1 needed", file=sys.stderr)
         return 1
     if not OSDI.is_file():
         print(f"model: {OSDI} is missing (make model)", file=sys.stderr)
         return 1
 
     try:
-        raw = block_runs(folder / "blocks", header, netlist)
-        parameters = fit_parameters(raw)
-        density = noise_density(raw)
-        (folder / "parameters.json").write_text(json.dumps(
-            {"parameters": parameters, "noise_density": density, "vdd": vdd}, indent=1))
-        print_figures({"noise_density_pa": density * 1e12, "z0_kohm": parameters["z0"] / 1e3,
-                       "fn_ghz": parameters["fn"] / 1e9, "q": parameters["q"],
-                       "vos_ota_mv": parameters["vos_ota"] * 1e3, "vos_d2s_mv": parameters["vos_d2s"] * 1e3})
-
-        for iph in IPH_AC:
-            bandwidth = model_ac(folder / f"model_ac_{iph}", parameters, vdd, iph.replace("u", "e-6"))
-            extracted = raw[f"extracted_bw_mhz_{iph}"]
-            print_figures({"model_bw_mhz": bandwidth, "extracted_bw_mhz": extracted,
-                           "bw_error_pct": measure.bandwidth_error_pct(bandwidth, extracted)})
-
-        duties = []
-        for power in POWERS_UW:
-            result = model_transient(folder / f"model_{power:g}uw", parameters, vdd, power, EXTINCTION_DB, density)
-            duties.append(result["duty_pct"])
-            print_figures({f"duty_{power:g}uw_pct".replace(".", "p"): result["duty_pct"],
-                           **{f"{name}_{power:g}uw".replace(".", "p"): value for name, value in result.items()
-                              if name != "duty_pct"}})
-        print_figures({"duty_pct": float(np.mean(duties))})
+        lines, record = bench(folder, header, netlist, vdd, jobs, jitter=arguments.jitter)
     except (BenchError, fit.FitError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    # the fit is written only once every run and check above has passed, so a sweep never reads a failed one
+    (folder / "parameters.json").write_text(json.dumps(record, indent=1))
+    for values in lines:
+        print_figures(values)
     return 0
 
 

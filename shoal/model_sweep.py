@@ -18,10 +18,30 @@ COLUMNS = ["corner", "power_uw", "extinction_db", "duty_pct", "duty_min_pct", "d
 
 
 def one_point(job):
-    folder, parameters, vdd, power, extinction, density = job
-    result = model_bench.model_transient(folder, parameters, vdd, power, extinction, density,
-                                         record=RECORD, window=WINDOW)
+    folder, parameters, vdd, power, extinction, spectrum = job
+    samples = model_bench.input_noise(spectrum, RECORD)
+    low, high = model_bench.light(power, extinction)
+    result = model_bench.model_transient(folder, parameters, vdd, low, high, samples, record=RECORD, window=WINDOW)
     return {"power_uw": power, "extinction_db": extinction, **result}
+
+
+def run_points(jobs, workers):
+    with ProcessPoolExecutor(workers) as pool:
+        return list(pool.map(one_point, jobs))
+
+
+def read_fit(path):
+    """The parameters, supply and input noise spectrum that the model testbench wrote at one corner."""
+    try:
+        record = json.loads(Path(path).read_text())
+        spectrum = (record["noise"]["frequency_hz"], record["noise"]["density"])
+        return record["parameters"], float(record["vdd"]), spectrum
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise model_bench.BenchError(f"{path}: no usable fit ({error})") from None
+
+
+def missed(row):
+    return not LIMITS[0] <= row["duty_pct"] <= LIMITS[1]
 
 
 def rst(rows, command):
@@ -33,10 +53,11 @@ def rst(rows, command):
         "",
         "The Verilog-A model, fitted at each corner to the block runs of the model testbench (tia_pair and pa1 "
         "extracted, the other cells from their schematics), is driven by 250 MHz light and by a seeded noise "
-        "current whose density gives the noise testbench's input-referred rms over its band. Duty is the share "
+        "current shaped to the input-referred spectrum of the noise testbench (its output noise at pap - pan over "
+        "its gain to there, from 10 kHz to 5 GHz). Duty is the share "
         f"of time that clk is high from {WINDOW[0] * 1e9:g} to {WINDOW[1] * 1e9:g} ns, and the extremes are those "
         "of single cycles. Jitter is the rms deviation of the rising edges from a straight line. ngspice's devices "
-        "are silent in transient, so every jitter figure here is an estimate from .noise through the model. "
+        "are silent in transient, so every jitter figure here is the model's response to that seeded source. "
         f"A point outside {LIMITS[0]:g} to {LIMITS[1]:g}% of duty is marked missed.",
         "",
         ".. list-table::",
@@ -51,7 +72,7 @@ def rst(rows, command):
     ]
     for row in rows:
         duty = f"{row['duty_pct']:.2f}"
-        if not LIMITS[0] <= row["duty_pct"] <= LIMITS[1]:
+        if missed(row):
             duty += " (missed)"
         extremes = (f"{row['duty_min_pct']:.2f} to {row['duty_max_pct']:.2f}"
                     if "duty_min_pct" in row else "no clock")
@@ -70,39 +91,35 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=8)
     arguments = parser.parse_args(argv)
 
-    jobs = []
-    for corner in arguments.corners:
-        fitted = Path(arguments.fits) / corner / "spec" / "model" / corner / "parameters.json"
-        if not fitted.is_file():
-            print(f"model_sweep: {fitted} is missing (the model testbench did not run at {corner})", file=sys.stderr)
-            return 1
-        record = json.loads(fitted.read_text())
-        for power in POWERS_UW:
-            for extinction in EXTINCTIONS_DB:
-                folder = Path(arguments.fits).parent / "points" / corner / f"{power:g}uw_{extinction:g}db"
-                jobs.append((folder, record["parameters"], record["vdd"], power, extinction,
-                             record["noise_density"]))
-
-    rows = []
+    jobs, corners = [], []
     try:
-        with ProcessPoolExecutor(arguments.jobs) as pool:
-            for job, result in zip(jobs, pool.map(one_point, jobs)):
-                rows.append({"corner": job[0].parent.name, **result})
+        for corner in arguments.corners:
+            fitted = Path(arguments.fits) / corner / "spec" / "model" / corner / "parameters.json"
+            if not fitted.is_file():
+                raise model_bench.BenchError(f"{fitted} is missing (the model testbench did not pass at {corner})")
+            parameters, vdd, spectrum = read_fit(fitted)
+            for power in POWERS_UW:
+                for extinction in EXTINCTIONS_DB:
+                    folder = Path(arguments.fits).parent / "points" / corner / f"{power:g}uw_{extinction:g}db"
+                    jobs.append((folder, parameters, vdd, power, extinction, spectrum))
+                    corners.append(corner)
+        results = run_points(jobs, arguments.jobs)
     except (model_bench.BenchError, fit.FitError, measure.MeasureError) as error:
         print(f"model_sweep: {error}", file=sys.stderr)
         return 1
+    rows = [{"corner": corner, **result} for corner, result in zip(corners, results)]
 
     with open(arguments.csv, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=COLUMNS, extrasaction="ignore")
         writer.writeheader()
         writer.writerows(rows)
-    command = "make model-sweep"
-    Path(arguments.rst).write_text(rst(rows, command))
-    missed = [row for row in rows if not LIMITS[0] <= row["duty_pct"] <= LIMITS[1]]
-    for row in missed:
+    Path(arguments.rst).write_text(rst(rows, "make model-sweep"))
+
+    failed = [row for row in rows if missed(row)]
+    for row in failed:
         print(f"model_sweep: duty {row['duty_pct']:.2f}% at {row['corner']}, {row['power_uw']:g} uW, "
-              f"{row['extinction_db']:g} dB", file=sys.stderr)
-    return 0
+              f"{row['extinction_db']:g} dB, outside {LIMITS[0]:g} to {LIMITS[1]:g}%", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

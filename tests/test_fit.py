@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from shoal import fit, model_bench
+from shoal import fit
 from shoal.fit import FitError
 
 
@@ -50,24 +50,93 @@ def test_second_order_refuses_garbled_input():
         fit.second_order(f, np.ones(19))
 
 
-def test_post_amplifier_pole_recovers_a_known_pole():
-    f = np.logspace(7, 9, 101)
-    assert fit.single_pole(f, 9 / np.hypot(1, f / 120e6)) == pytest.approx(120e6, rel=1e-4)
+def pole_zero(f, gain, zeros, poles):
+    response = gain * np.ones_like(f)
+    for corner in zeros:
+        response *= np.hypot(1, f / corner)
+    for corner in poles:
+        response /= np.hypot(1, f / corner)
+    return response
 
 
-def test_post_amplifier_pole_catches_a_factor_of_two():
-    f = np.logspace(7, 9, 101)
-    assert fit.single_pole(f, 9 / np.hypot(1, f / 240e6)) == pytest.approx(240e6, rel=1e-4)
+def corners(tz, poles):
+    """Zero and pole frequencies of a fitted shape, with the absent ones left out."""
+    zero = 1 / (2 * math.pi * tz) if tz else None
+    return zero, sorted(1 / (2 * math.pi * tau) for tau in poles if tau)
 
 
-def test_post_amplifier_pole_refuses_garbled_input():
-    f = np.logspace(7, 9, 101)
+BAND = np.logspace(7, math.log10(2e9), 101)
+
+
+def test_post_amplifier_recovers_a_pole_zero_pair():
+    gain, tz, poles, worst = fit.post_amplifier(BAND, pole_zero(BAND, 9, [300e6], [60e6]), 10e6, 2e9)
+    zero, found = corners(tz, poles)
+    assert gain == pytest.approx(9, rel=1e-6)
+    assert zero == pytest.approx(300e6, rel=1e-4)
+    assert found == pytest.approx([60e6], rel=1e-4)
+    assert worst < 0.01
+
+
+def test_post_amplifier_recovers_two_poles():
+    gain, tz, poles, worst = fit.post_amplifier(BAND, pole_zero(BAND, 9, [], [200e6, 1.5e9]), 10e6, 2e9)
+    zero, found = corners(tz, poles)
+    assert zero is None
+    assert found == pytest.approx([200e6, 1.5e9], rel=1e-4)
+    assert poles[0] > poles[1] > 0 and poles[2] == 0
+
+
+def test_post_amplifier_recovers_a_pair_and_two_poles_and_a_doubled_pole():
+    # the landed chain's shape: dcr's rc average loads pa2 above about 40 MHz
+    _, tz, poles, _ = fit.post_amplifier(BAND, pole_zero(BAND, 9, [60e6], [40e6, 230e6, 2e9]), 10e6, 2e9)
+    zero, found = corners(tz, poles)
+    assert zero == pytest.approx(60e6, rel=1e-4)
+    assert found == pytest.approx([40e6, 230e6, 2e9], rel=1e-4)
+    _, _, poles, _ = fit.post_amplifier(BAND, pole_zero(BAND, 9, [], [2 * 230e6]), 10e6, 2e9)
+    assert corners(0, poles)[1] == pytest.approx([460e6], rel=1e-4)
+
+
+def test_post_amplifier_response_of_a_fit_matches_the_data():
+    data = pole_zero(BAND, 9, [60e6], [40e6, 230e6, 2e9])
+    gain, tz, poles, _ = fit.post_amplifier(BAND, data, 10e6, 2e9)
+    s = 2j * math.pi * BAND
+    response = gain * np.abs((1 + s * tz) / np.prod([1 + s * tau for tau in poles], axis=0))
+    assert np.allclose(response, data, rtol=1e-6)
+
+
+def test_post_amplifier_refuses_a_flat_or_garbled_gain():
+    with pytest.raises(FitError, match="does not fall"):
+        fit.post_amplifier(BAND, pole_zero(BAND, 9, [], [50e9]), 10e6, 2e9)
     with pytest.raises(FitError):
-        fit.single_pole(f, -np.ones(101))
+        fit.post_amplifier(BAND, -np.ones(101), 10e6, 2e9)
     with pytest.raises(FitError):
-        fit.single_pole(f, np.ones(100))
-    with pytest.raises(FitError):
-        fit.single_pole(f, np.ones(101), low=2e9)
+        fit.post_amplifier(BAND, np.full(101, np.nan), 10e6, 2e9)
+    with pytest.raises(FitError, match="points"):
+        fit.post_amplifier(BAND, pole_zero(BAND, 9, [], [100e6]), 1.5e9, 2e9)
+
+
+def test_post_amplifier_refuses_a_corner_below_the_sweep():
+    # a pole far below the sweep's start shows only as a slope of 20 dB a decade from its first point
+    data = pole_zero(BAND, 9, [], [0.1e6, 500e6])
+    with pytest.raises(FitError, match="below the sweep"):
+        fit.post_amplifier(BAND, data, 10e6, 2e9)
+
+
+# searches at their bound
+
+def test_golden_section_finds_an_inside_minimum():
+    assert fit.golden_section(lambda x: (x - 0.3) ** 2, 0, 1, "x") == pytest.approx(0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("minimum", [-0.5, 1.5])
+def test_golden_section_raises_at_either_bound(minimum):
+    with pytest.raises(FitError, match="search bound"):
+        fit.golden_section(lambda x: (x - minimum) ** 2, 0, 1, "x")
+
+
+def test_tanh_limit_of_a_straight_transfer_lands_on_its_bound():
+    x = np.linspace(-60e-6, 60e-6, 121)
+    with pytest.raises(FitError, match="search bound"):
+        fit.tanh_limit(x, 20e3 * x, 20e3)
 
 
 # post-amplifier limit
@@ -121,11 +190,79 @@ def test_comparator_lags_refuse_a_negative_delay():
 
 # noise, duty and jitter
 
-def test_noise_samples_have_the_density():
-    step, density = 20e-12, 5e-12
-    samples = fit.noise_samples(density, step, 200000, seed=1)
-    assert np.std(samples) == pytest.approx(density / math.sqrt(2 * step), rel=0.01)
-    assert np.array_equal(samples[:10], fit.noise_samples(density, step, 10, seed=1))
+def ramp(samples, step, fine=8):
+    """The PWL source's waveform: samples joined by straight lines, `fine` points a step."""
+    times = np.arange(samples.size) * step
+    grid = np.arange((samples.size - 1) * fine) * step / fine
+    return grid, np.interp(grid, times, samples)
+
+
+def density_between(waveform, dt, low, high):
+    """Mean one-sided density squared of a waveform between two frequencies, from its periodogram."""
+    spectrum = 2 * np.abs(np.fft.rfft(waveform)) ** 2 * dt / waveform.size
+    f = np.fft.rfftfreq(waveform.size, dt)
+    inside = (f >= low) & (f < high)
+    return float(np.mean(spectrum[inside])), f
+
+
+SPECTRUM_F = np.logspace(4, math.log10(5.1e9), 200)
+
+
+def one_pole(f, d0=8e-12, pole=300e6):
+    return d0 / np.hypot(1, f / pole)
+
+
+def test_shaped_noise_follows_a_known_filter():
+    step = 100e-12
+    samples = fit.shaped_noise(SPECTRUM_F, one_pole(SPECTRUM_F), step, 2 ** 18, seed=1)
+    grid, waveform = ramp(samples, step)
+    dt = grid[1] - grid[0]
+    for low, high in ((50e6, 150e6), (300e6, 600e6), (1e9, 2e9), (3e9, 4.5e9)):
+        middle = np.linspace(low, high, 1001)
+        expected = float(np.mean(one_pole(middle) ** 2))
+        found, _ = density_between(waveform, dt, low, high)
+        assert found == pytest.approx(expected, rel=0.06)
+
+
+def test_shaped_noise_has_the_known_rms():
+    # a one-pole density d0 / sqrt(1 + (f/fp)^2) holds d0^2 fp atan(f/fp) up to f
+    step = 100e-12
+    samples = fit.shaped_noise(SPECTRUM_F, one_pole(SPECTRUM_F), step, 2 ** 18, seed=2)
+    grid, waveform = ramp(samples, step)
+    dt = grid[1] - grid[0]
+    spectrum = 2 * np.abs(np.fft.rfft(waveform)) ** 2 * dt / waveform.size
+    f = np.fft.rfftfreq(waveform.size, dt)
+    below = f <= 1e9
+    rms = math.sqrt(np.sum(spectrum[below]) * (f[1] - f[0]))
+    expected = 8e-12 * math.sqrt(300e6 * math.atan(1e9 / 300e6))
+    assert rms == pytest.approx(expected, rel=0.02)
+    doubled = fit.shaped_noise(SPECTRUM_F, 2 * one_pole(SPECTRUM_F), step, 2 ** 18, seed=2)
+    assert np.allclose(doubled, 2 * samples)
+
+
+def test_shaped_noise_of_a_flat_density_keeps_its_low_band_density():
+    step, density = 100e-12, 5e-12
+    samples = fit.shaped_noise(SPECTRUM_F, np.full(SPECTRUM_F.size, density), step, 2 ** 16, seed=1)
+    assert abs(np.mean(samples)) < 1e-6 * np.std(samples)
+    # held flat, the samples' own density sits near d below a tenth of Nyquist
+    found, _ = density_between(samples, step, 10e6, 500e6)
+    assert found == pytest.approx(density ** 2, rel=0.05)
+    assert np.array_equal(samples, fit.shaped_noise(SPECTRUM_F, np.full(SPECTRUM_F.size, density), step, 2 ** 16,
+                                                    seed=1))
+    assert not np.array_equal(samples, fit.shaped_noise(SPECTRUM_F, np.full(SPECTRUM_F.size, density), step,
+                                                        2 ** 16, seed=2))
+
+
+def test_shaped_noise_refuses_a_short_or_garbled_spectrum():
+    f = np.logspace(4, 9, 50)
+    with pytest.raises(FitError, match="Nyquist"):
+        fit.shaped_noise(f, np.ones(50) * 1e-12, 100e-12, 1000, seed=1)
+    with pytest.raises(FitError):
+        fit.shaped_noise(SPECTRUM_F, -np.ones(200) * 1e-12, 100e-12, 1000, seed=1)
+    with pytest.raises(FitError):
+        fit.shaped_noise(SPECTRUM_F, np.full(200, np.nan), 100e-12, 1000, seed=1)
+    with pytest.raises(FitError):
+        fit.shaped_noise(SPECTRUM_F[::-1], np.ones(200) * 1e-12, 100e-12, 1000, seed=1)
 
 
 def test_high_fraction_of_a_known_clock():
@@ -149,31 +286,3 @@ def test_edge_jitter_of_a_known_wander():
     rng = np.random.default_rng(3)
     edges = np.arange(500) * 4e-9 + 1e-9 + rng.normal(0, 2e-12, 500)
     assert fit.edge_jitter(edges, 4e-9) == pytest.approx(2e-12, rel=0.1)
-
-
-# model bench plumbing
-
-def test_figures_read_echo_and_meas_lines():
-    text = "duty_pct = 50.1\nup_ua_at_300mv      =  5.712e+01\nnoise: 3 lines\nerror_mv = 2"
-    assert model_bench.figures(text) == {"duty_pct": 50.1, "up_ua_at_300mv": 57.12, "error_mv": 2.0}
-
-
-def test_deck_body_sets_parameters_and_refuses_unknown_ones(tmp_path):
-    deck = tmp_path / "bench.sp"
-    deck.write_text("title\n.param iph=10.6u\n.include ../cells/x.spice\nr1 a 0 1k\n.end\n")
-    body = model_bench.deck_body(deck, {"iph": "42.5u"})
-    assert ".param iph=42.5u" in body
-    assert f".include {(tmp_path.parent / 'cells' / 'x.spice').resolve()}" in body
-    assert "title" not in body
-    with pytest.raises(model_bench.BenchError):
-        model_bench.deck_body(deck, {"extinction": "10"})
-    with pytest.raises(model_bench.BenchError):
-        model_bench.deck_body(deck, replace={"dc x 0 1 0.1": "dc x 0 1 1"})
-    with pytest.raises(model_bench.BenchError):
-        model_bench.deck_body(tmp_path / "missing.sp")
-
-
-def test_light_at_ten_db():
-    low, high = model_bench.light(12.5, 10)
-    assert (low + high) / 2 == pytest.approx(10.625e-6)
-    assert high / low == pytest.approx(10)

@@ -335,3 +335,142 @@ def test_bandwidth_error_is_a_magnitude(model, extracted, error):
 def test_bandwidth_error_needs_positive_bandwidths():
     with pytest.raises(MeasureError, match="positive"):
         measure.bandwidth_error_pct(700e6, 0)
+
+
+# the chain to the decision
+
+def test_first_fall_of_a_single_pole():
+    f = np.logspace(7, 10, 301)
+    magnitude = 15e3 / np.sqrt(1 + (f / 6e8) ** 2)
+    assert measure.first_fall(f, magnitude) / 1e6 == pytest.approx(600, rel=0.01)
+
+
+def test_first_fall_without_a_crossing_fails():
+    f = np.logspace(7, 8, 11)
+    with pytest.raises(MeasureError, match="-3 dB"):
+        measure.first_fall(f, np.ones_like(f))
+
+
+def test_slope_at_zero_keeps_its_sign():
+    current = np.arange(-60e-6, 61e-6, 2e-6)
+    assert measure.slope_at_zero(current, 15e3 * current) == pytest.approx(15e3)
+    assert measure.slope_at_zero(current, -15e3 * current) == pytest.approx(-15e3)
+
+
+def test_slope_at_zero_needs_a_sweep_through_zero():
+    with pytest.raises(MeasureError, match="straddle"):
+        measure.slope_at_zero(np.linspace(1e-6, 5e-6, 5), np.linspace(0, 1, 5))
+
+
+def decision_wave(slope, rise_delay, fall_delay, step=1e-12):
+    """A triangle decision of the given slope (V/s) about zero, and a clock that follows it."""
+    t = np.linspace(0, 60e-9, round(60e-9 / step) + 1)
+    phase = (t % PERIOD) / PERIOD
+    decision = slope * PERIOD * np.where(phase < 0.5, phase - 0.25, 0.75 - phase)
+    clock = np.zeros_like(t)
+    for start in np.arange(0, 60e-9, PERIOD):
+        up, down = start + PERIOD / 4 + rise_delay, start + 3 * PERIOD / 4 + fall_delay
+        clock[(t >= up) & (t < down)] = VDD
+    return t, decision, clock
+
+
+def test_duty_per_ua_of_a_known_slope():
+    # each edge moves by z i / slope, two edges a period: 2 z i / (slope T)
+    t, decision, clock = decision_wave(0.4e9, 300e-12, 300e-12)
+    figures = measure.decision_figures(t, decision, clock, VDD, 15e3, 20e-9, 60e-9)
+    expected = 100 * 2 * 15e3 * 1e-6 / (0.4e9 * PERIOD)
+    assert figures["duty_per_ua_pct"] == pytest.approx(expected, rel=0.02)
+    half = measure.decision_figures(t, decision, clock, VDD, 7.5e3, 20e-9, 60e-9)
+    assert half["duty_per_ua_pct"] == pytest.approx(expected / 2, rel=0.02)
+
+
+@pytest.mark.parametrize("rise, fall", [(320e-12, 300e-12), (300e-12, 320e-12)])
+def test_skew_keeps_its_sign(rise, fall):
+    t, decision, clock = decision_wave(0.4e9, rise, fall)
+    figures = measure.decision_figures(t, decision, clock, VDD, 15e3, 20e-9, 60e-9)
+    assert figures["rise_delay_ps"] == pytest.approx(rise * 1e12, abs=1)
+    assert figures["fall_delay_ps"] == pytest.approx(fall * 1e12, abs=1)
+    assert figures["skew_ps"] == pytest.approx((rise - fall) * 1e12, abs=1)
+
+
+def test_inverted_clock_fails():
+    t, decision, clock = decision_wave(0.4e9, 300e-12, 300e-12)
+    with pytest.raises(MeasureError):
+        measure.decision_figures(t, decision, VDD - clock, VDD, 15e3, 20e-9, 60e-9)
+
+
+def test_chain_command_fails_on_a_missing_transient(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    f = np.logspace(7, 10, 301)
+    write(tmp_path / "chain_ac.dat", [f, 1.8e3 / np.sqrt(1 + (f / 1.5e9) ** 2),
+                                      f, 15e3 / np.sqrt(1 + (f / 6e8) ** 2)])
+    current = np.arange(-60e-6, 61e-6, 2e-6)
+    write(tmp_path / "chain_dc.dat", [current, 15e3 * current])
+    assert measure.main(["chain", str(tmp_path)]) == 1
+    assert "chain_small.dat" in capsys.readouterr().err
+
+
+def test_chain_command_prints_the_spread(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    f = np.logspace(7, 10, 301)
+    write(tmp_path / "chain_ac.dat", [f, 1.8e3 / np.sqrt(1 + (f / 1.5e9) ** 2),
+                                      f, 15e3 / np.sqrt(1 + (f / 6e8) ** 2)])
+    current = np.arange(-60e-6, 61e-6, 2e-6)
+    write(tmp_path / "chain_dc.dat", [current, 15e3 * current])
+    for name, rise in (("small", 320e-12), ("large", 305e-12)):
+        t, decision, clock = decision_wave(0.4e9, rise, 300e-12, step=2e-12)
+        write(tmp_path / f"chain_{name}.dat", [t, decision, t, clock])
+    assert measure.main(["chain", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "chain_z_kohm = 15" in printed
+    spread = [line for line in printed.splitlines() if line.startswith("skew_spread_ps")]
+    assert float(spread[0].split("=")[1]) == pytest.approx(15, abs=1)
+
+
+def duty_run(folder, sink_shift=0.0):
+    t, v = clock([50] * 200, step=20e-12)
+    write(folder / "duty.dat", [t, v, t, -5e-3 + 0 * t, t, 0.9 + 0 * t, t, 0.9 + 0 * t])
+    light = 10.6e-6 + 8e-6 * np.sign(np.sin(2 * np.pi * t / PERIOD))
+    write(folder / "sink.dat", [t, light, t, 10.6e-6 - sink_shift + 0 * t, t, -20e-9 + 0 * t])
+    level = 1.4 - 0.2 * np.exp(-t / 20e-9)
+    write(folder / "bias.dat", [t, level, t, level])
+
+
+@pytest.mark.parametrize("shift", [1.5e-6, -0.5e-6])
+def test_sink_shortfall_and_floor_current(tmp_path, monkeypatch, capsys, shift):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    duty_run(tmp_path, shift)
+    assert measure.main(["duty", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["sink_shortfall_ua"]) == pytest.approx(shift * 1e6, abs=0.05)
+    assert float(printed["floor_current_na"]) == pytest.approx(20, rel=0.01)
+
+
+def test_duty_without_the_sink_record_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    duty_run(tmp_path)
+    (tmp_path / "sink.dat").unlink()
+    assert measure.main(["duty", str(tmp_path)]) == 1
+    assert "sink.dat" in capsys.readouterr().err
+
+
+def test_bias_ready_is_where_the_drop_settles(tmp_path, monkeypatch, capsys):
+    # the drop falls from 0.6 to 0.4 V with 20 ns: within 5% (0.02 V) after 20 ns ln 10, 46 ns,
+    # and the period's average reaches that level 2 ns after the waveform does
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    duty_run(tmp_path)
+    assert measure.main(["duty", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["bias_ready_ns"]) == pytest.approx(20 * math.log(10) + 2, abs=0.3)
+
+
+def test_settle_time_of_a_record_that_never_settles_fails():
+    t = np.linspace(0, 700e-9, 701)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.settle_time(t, 1 + (t > 650e-9), 500e-9, 700e-9)
+
+
+def test_settle_time_ignores_a_ripple_of_one_period():
+    t = np.linspace(0, 700e-9, 70001)
+    level = 0.5 + 0.1 * np.sign(np.sin(2 * np.pi * t / 4e-9))
+    assert measure.settle_time(t, level, 500e-9, 700e-9) == pytest.approx(4e-9, abs=0.1e-9)
