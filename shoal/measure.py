@@ -73,8 +73,8 @@ def cycles(t, v, level):
 def duty_figures(t, v, vdd, start, stop, low=46.0, high=54.0):
     """Per-cycle duty, frequency and settling of a clock waveform.
 
-    Cycles lying wholly in [start, stop] give the extremes of duty and the mean
-    frequency. settle is the start of the first cycle after which every cycle
+    Cycles lying wholly in [start, stop] give the extremes and the mean of duty
+    and the mean frequency. settle is the start of the first cycle after which every cycle
     of the record stays within [low, high] percent; it is the record's end when
     the last cycle is out of that band.
     """
@@ -98,6 +98,7 @@ def duty_figures(t, v, vdd, start, stop, low=46.0, high=54.0):
     return {
         "duty_min_pct": min(duty),
         "duty_max_pct": max(duty),
+        "duty_mean_pct": float(np.mean(duty)),
         "freq_mhz": 1e-6 / np.mean(periods),
         "settle_ns": settle * 1e9,
         "cycles": len(window),
@@ -386,6 +387,8 @@ def run_duty(folder):
     })
     _print({
         "duty_pct": figures["duty_max_pct"],
+        # one value a run, for the 3 sigma statistic over mismatch samples
+        "duty_mean_pct": figures["duty_mean_pct"],
         "freq_mhz": figures["freq_mhz"],
         "settle_ns": figures["settle_ns"],
         "power_mw": 1e3 * vdd * -average(t, supply_current, 500e-9, 700e-9),

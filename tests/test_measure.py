@@ -91,6 +91,19 @@ def test_duty_of_known_clock(duty):
     assert figures["freq_mhz"] == pytest.approx(250, rel=1e-3)
 
 
+def test_mean_duty_of_alternating_cycles():
+    # ten cycles of 48 and 52% in turn, the last ending at 40.1 ns: the extremes are 48 and 52, the mean 50
+    t, v = clock([48.0, 52.0] * 5)
+    figures = measure.duty_figures(t, v, VDD, 0, 40.2e-9)
+    assert figures["cycles"] == 10
+    assert figures["duty_min_pct"] == pytest.approx(48, abs=0.05)
+    assert figures["duty_max_pct"] == pytest.approx(52, abs=0.05)
+    assert figures["duty_mean_pct"] == pytest.approx(50, abs=0.05)
+    # a window that ends at 40 ns leaves the last 52% cycle out: (5 * 48 + 4 * 52) / 9
+    figures = measure.duty_figures(t, v, VDD, 0, 40e-9)
+    assert figures["duty_mean_pct"] == pytest.approx(448 / 9, abs=0.05)
+
+
 def test_inverted_clock_reads_the_complement():
     # a swapped edge turns 40% into 60%
     t, v = clock([40.0] * 10)
