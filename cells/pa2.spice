@@ -1,9 +1,8 @@
 .subckt pa2 inp inn outp outn ib vdd vss
 
 * constant-gm bias
-* xb1 carries a fiftieth of a tail's current at about 1.5 times the pair's current density (36/0.15
-* against 4.5/1.4 in w/l), so the pair's gm follows 1/rb and the gain stays near a resistor ratio over
-* process and temperature
+* xb1 sits at the pair's current density (50:1 in current, 24/0.15 against 4.5/1.4 in w/l), so the
+* pair's gm follows 1/rb and the gain stays a resistor ratio over process and temperature
 xb1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.4 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xb2 pg nb rbs vss sky130_fd_pr__nfet_01v8 w=18 l=1.4 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 xrb rbs vss vss sky130_fd_pr__res_high_po w=1 l=13.5 $ 4.8k, same body as the loads
@@ -28,15 +27,12 @@ xmtn tailn tb vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.35 nf=40 ad=58 as=60.9 p
 
 * pair
 * standard vt: at l=0.15 the lvt device's output conductance (0.8 to 1.2 mS here) took 20 to 26%
-* of the gain, more at ff. 36 um lowers the pair's vgs so that the tails stay 50 mV over vdsat at
-* ff_hot, where pa1's outputs sit lowest (24 um left 0.037 V); it loads pa1 with about 30 fF a side.
-xm1 outn inp tailp vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
-xm2 outp inn tailn vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
+* of the gain, more at ff. 24 um keeps pa1's load near 20 fF.
+xm1 outn inp tailp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xm2 outp inn tailn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 
 * degeneration
-* about 180 ohm against the wider pair's larger gm keeps the gain, and the largest swing's
-* incremental gain at ss_cold, where the 24 um pair with 115 ohm had them
-xrs tailp tailn vss sky130_fd_pr__res_high_po w=8 l=2.4
+xrs tailp tailn vss sky130_fd_pr__res_high_po w=8 l=1.5 $ 115 ohm
 
 * loads
 * 480 ohm into d2s's 280 fF keeps the pole near 1 GHz at ss_hot. the 0.55 V drop sets the output
