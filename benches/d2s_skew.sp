@@ -98,6 +98,13 @@ while k < 10
   end
   let k = k + 1
 end
+* clk's fall from 90 to 10% of vdd, the last stage's own edge, after the last whole cycle's rise
+let clk_hi = 0.4*v(vdd)[0]
+let clk_lo = -0.4*v(vdd)[0]
+meas tran fall_90 when v(clkc)=$&clk_hi fall=1 td=56e-9
+meas tran fall_10 when v(clkc)=$&clk_lo fall=1 td=$&fall_90
+let fall_time_ps = (fall_10 - fall_90)*1e12
+echo "fall_time_ps = $&fall_time_ps"
 meas tran cross_end when v(diff)=0 fall=1 td=60e-9
 meas tran last_rise when v(clkc)=0 rise=1 td=$&cross_end
 meas tran idd avg i(vsup) from=20e-9 to=60e-9

@@ -290,28 +290,3 @@ def shaped_noise(f, density, step, count, seed):
     shaped[0] = 0.0
     white = np.random.default_rng(seed).standard_normal(count)
     return np.fft.irfft(np.fft.rfft(white) * shaped, count) / math.sqrt(2 * step)
-
-
-# clock figures
-
-def high_fraction(t, v, threshold, start, stop):
-    """Share of [start, stop] during which v is above threshold, in percent.
-
-    It reads 0 or 100 for a clock that has stopped, where a per-cycle duty has no cycles.
-    """
-    t = _finite("time", t)
-    v = _finite("clock", v)
-    if t[0] > start or t[-1] < stop or stop <= start:
-        raise FitError(f"record {t[0]:g} to {t[-1]:g} s does not hold {start:g} to {stop:g} s")
-    grid = np.linspace(start, stop, int((stop - start) / 1e-12) + 1)
-    return 100 * float(np.mean(np.interp(grid, t, v) > threshold))
-
-
-def edge_jitter(times, period):
-    """RMS of the rising edges' deviation from a straight line at the given nominal period, in seconds."""
-    times = _finite("edges", times)
-    if times.size < 10:
-        raise FitError(f"{times.size} edges, at least 10 needed")
-    index = np.round((times - times[0]) / period)
-    slope, intercept = np.polyfit(index, times, 1)
-    return float(np.std(times - (slope * index + intercept)))

@@ -353,6 +353,38 @@ def decision_figures(t, decision, clock, vdd, z, start, stop, step_ua=0.1):
             "skew_ps": 1e12 * (rise_delay - fall_delay)}
 
 
+# clock figures of a model transient
+
+def _finite_trace(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} is empty or holds a value that is not finite")
+    return values
+
+
+def high_fraction(t, v, threshold, start, stop):
+    """Share of [start, stop] during which v is above threshold, in percent.
+
+    It reads 0 or 100 for a clock that has stopped, where a per-cycle duty has no cycles.
+    """
+    t = _finite_trace("time", t)
+    v = _finite_trace("clock", v)
+    if t[0] > start or t[-1] < stop or stop <= start:
+        raise MeasureError(f"record {t[0]:g} to {t[-1]:g} s does not hold {start:g} to {stop:g} s")
+    grid = np.linspace(start, stop, int((stop - start) / 1e-12) + 1)
+    return 100 * float(np.mean(np.interp(grid, t, v) > threshold))
+
+
+def edge_jitter(times, period):
+    """RMS of the rising edges' deviation from a straight line at the given nominal period, in seconds."""
+    times = _finite_trace("edges", times)
+    if times.size < 10:
+        raise MeasureError(f"{times.size} edges, at least 10 needed")
+    index = np.round((times - times[0]) / period)
+    slope, intercept = np.polyfit(index, times, 1)
+    return float(np.std(times - (slope * index + intercept)))
+
+
 def bandwidth_error_pct(model, extracted):
     """Size of the model's bandwidth error against the extracted transistors, in percent.
 

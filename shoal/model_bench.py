@@ -172,8 +172,8 @@ def _d2s_skew(folder, header, netlist):
         "let drive_hi = drive_coarse + 0.5": "let drive_hi = drive_coarse + 2",
         "dc vscale $&drive_lo $&drive_hi 0.02": "dc vscale $&drive_lo $&drive_hi 0.1"})
     found = figures(run_deck(folder, "d2s skew", body, header, netlist))
-    rise, fall = need(found, ["rise_delay_ps", "fall_delay_ps"], "d2s_skew")
-    return {"rise_delay_ps": rise, "fall_delay_ps": fall}
+    rise, fall, edge = need(found, ["rise_delay_ps", "fall_delay_ps", "fall_time_ps"], "d2s_skew")
+    return {"rise_delay_ps": rise, "fall_delay_ps": fall, "fall_time_ps": edge}
 
 
 def _d2s_offset(folder, header, netlist):
@@ -181,9 +181,16 @@ def _d2s_offset(folder, header, netlist):
     body = deck_body(BENCHES / "d2s_offset.sp", replace={
         "let low = coarse - 0.2": "let low = coarse - 0.1",
         "let high = coarse + 0.2": "let high = coarse + 0.1",
-        "dc vdrive $&low $&high 0.001": "dc vdrive $&low $&high 0.002"})
+        "dc vdrive $&low $&high 0.001": "dc vdrive $&low $&high 0.002",
+        # then a wide sweep for d2s's first stage, whose input range is the model's vcmp
+        ".endc": "save v(diff) v(xdut.xp) v(xdut.xn)\ndc vdrive -100 100 1\n"
+                 "let first = v(xdut.xp) - v(xdut.xn)\n"
+                 "wrdata d2s_first.dat first\n"
+                 "wrdata d2s_input.dat v(diff)\n.endc"})
     found = figures(run_deck(folder, "d2s offset", body, header, netlist))
-    return {"d2s_offset_mv": need(found, ["offset_mv"], "d2s_offset")[0]}
+    _, (first,) = measure.read_wrdata(folder / "d2s_first.dat", 1)
+    _, (diff,) = measure.read_wrdata(folder / "d2s_input.dat", 1)
+    return {"d2s_offset_mv": need(found, ["offset_mv"], "d2s_offset")[0], "d2s_first": (diff, first)}
 
 
 def _cint(folder, header, netlist):
@@ -250,7 +257,7 @@ def jitter_of(t, clock, vdd):
     edges = edges[edges > JITTER_START]
     if edges.size < JITTER_EDGES:
         raise BenchError(f"{edges.size} rising edges after {JITTER_START * 1e9:g} ns, {JITTER_EDGES} needed")
-    return fit.edge_jitter(edges[:JITTER_EDGES], PERIOD)
+    return measure.edge_jitter(edges[:JITTER_EDGES], PERIOD)
 
 
 # fit
@@ -271,7 +278,15 @@ def fit_parameters(raw):
     vlim = fit.tanh_limit(current, transfer, slope)
 
     ksink, vtsink = fit.sink_law(raw["vctl_10p6_v"], 10.6e-6, raw["vctl_42p5_v"], 42.5e-6)
-    tau_a, tau_r, tau_f = fit.comparator_lags(raw["rise_delay_ps"] * 1e-12, raw["fall_delay_ps"] * 1e-12)
+    # the last lag is the last stage's own, one pole whose 10 to 90% time is clk's fall time
+    tau_a, tau_r, tau_f = fit.comparator_lags(raw["rise_delay_ps"] * 1e-12, raw["fall_delay_ps"] * 1e-12,
+                                              last_stage=raw["fall_time_ps"] * 1e-12 / math.log(9))
+    # the decision's linear range is d2s's first stage's: L tanh(g x / L) reaches tanh(1) at x = L / g
+    x, y = raw["d2s_first"]
+    first_gain = measure.slope_at_zero(x, y)
+    if first_gain <= 0:
+        raise fit.FitError(f"d2s's first stage falls with its input (gain {first_gain:g})")
+    vcmp = fit.tanh_limit(x, y, first_gain) / first_gain
 
     cint = raw["cint_f"]
     floor_current = cint * raw["floor_100ns_v"] / 80e-9
@@ -291,7 +306,7 @@ def fit_parameters(raw):
         "cint": cint,
         "vfloor": raw["floor_v"], "gfloor": floor_current / raw["floor_v"],
         "ksink": ksink, "vtsink": vtsink,
-        "tau_a": tau_a, "tau_r": tau_r, "tau_f": tau_f,
+        "vcmp": vcmp, "tau_a": tau_a, "tau_r": tau_r, "tau_f": tau_f,
     }
     return parameters, {"pa_fit_error_pct": worst}
 
@@ -369,13 +384,13 @@ def model_transient(folder, parameters, vdd, low, high, samples, record=RECORD, 
     run_deck(folder, "model transient", body)
     t, (clock, vctl, _) = measure.read_wrdata(Path(folder) / "model_tran.dat", 3)
     start, stop = window
-    result = {"duty_pct": fit.high_fraction(t, clock, vdd / 2, start, stop),
+    result = {"duty_pct": measure.high_fraction(t, clock, vdd / 2, start, stop),
               "vctl_v": float(np.interp(stop, t, vctl))}
     edges = [edge for edge in measure.crossings(t, clock, vdd / 2, True) if start <= edge <= stop]
     if len(edges) >= 10:
         per_cycle = measure.duty_figures(t, clock, vdd, start, stop)
         result.update(duty_min_pct=per_cycle["duty_min_pct"], duty_max_pct=per_cycle["duty_max_pct"],
-                      jitter_ps=1e12 * fit.edge_jitter(np.array(edges), PERIOD))
+                      jitter_ps=1e12 * measure.edge_jitter(np.array(edges), PERIOD))
     return result
 
 

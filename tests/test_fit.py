@@ -263,26 +263,3 @@ def test_shaped_noise_refuses_a_short_or_garbled_spectrum():
         fit.shaped_noise(SPECTRUM_F, np.full(200, np.nan), 100e-12, 1000, seed=1)
     with pytest.raises(FitError):
         fit.shaped_noise(SPECTRUM_F[::-1], np.ones(200) * 1e-12, 100e-12, 1000, seed=1)
-
-
-def test_high_fraction_of_a_known_clock():
-    t = np.linspace(0, 40e-9, 40001)
-    clock = np.where((t % 4e-9) < 1.8e-9, 1.8, 0.0)
-    assert fit.high_fraction(t, clock, 0.9, 4e-9, 36e-9) == pytest.approx(45.0, abs=0.05)
-
-
-def test_high_fraction_of_a_stopped_clock_is_zero():
-    t = np.linspace(0, 40e-9, 401)
-    assert fit.high_fraction(t, np.zeros_like(t), 0.9, 4e-9, 36e-9) == 0.0
-
-
-def test_high_fraction_refuses_a_short_record():
-    t = np.linspace(0, 10e-9, 101)
-    with pytest.raises(FitError):
-        fit.high_fraction(t, np.zeros_like(t), 0.9, 4e-9, 36e-9)
-
-
-def test_edge_jitter_of_a_known_wander():
-    rng = np.random.default_rng(3)
-    edges = np.arange(500) * 4e-9 + 1e-9 + rng.normal(0, 2e-12, 500)
-    assert fit.edge_jitter(edges, 4e-9) == pytest.approx(2e-12, rel=0.1)

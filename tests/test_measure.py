@@ -487,3 +487,28 @@ def test_settle_time_ignores_a_ripple_of_one_period():
     t = np.linspace(0, 700e-9, 70001)
     level = 0.5 + 0.1 * np.sign(np.sin(2 * np.pi * t / 4e-9))
     assert measure.settle_time(t, level, 500e-9, 700e-9) == pytest.approx(4e-9, abs=0.1e-9)
+
+
+# clock figures of a model transient
+
+def test_high_fraction_of_a_known_clock():
+    t = np.linspace(0, 40e-9, 40001)
+    clock = np.where((t % 4e-9) < 1.8e-9, 1.8, 0.0)
+    assert measure.high_fraction(t, clock, 0.9, 4e-9, 36e-9) == pytest.approx(45.0, abs=0.05)
+
+
+def test_high_fraction_of_a_stopped_clock_is_zero():
+    t = np.linspace(0, 40e-9, 401)
+    assert measure.high_fraction(t, np.zeros_like(t), 0.9, 4e-9, 36e-9) == 0.0
+
+
+def test_high_fraction_refuses_a_short_record():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.high_fraction(t, np.zeros_like(t), 0.9, 4e-9, 36e-9)
+
+
+def test_edge_jitter_of_a_known_wander():
+    rng = np.random.default_rng(3)
+    edges = np.arange(500) * 4e-9 + 1e-9 + rng.normal(0, 2e-12, 500)
+    assert measure.edge_jitter(edges, 4e-9) == pytest.approx(2e-12, rel=0.1)
