@@ -14,8 +14,9 @@ xm2 dp inn tail1 vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=12 ad=12.18 as=14.21 
 * cascode gates on vdd hold the pair drains still, which takes the miller part off the input
 * capacitance and keeps the kickback of the later stages off pap and pan. the width lowers the
 * cascode's vgs, which is the pair's headroom when pap or pan peaks at vdd - 0.16 V (ss_cold).
-xmc1 xn vdd dn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xmc2 xp vdd dp vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* l=0.18: the 0.15 um bin's negative eta0 at ff made every dc point of a sweep fail newton at ff_cold.
+xmc1 xn vdd dn vss sky130_fd_pr__nfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xmc2 xp vdd dp vss sky130_fd_pr__nfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 * the whole tail passes one load at the largest swing, and its drop (0.63 V at ss_hot) is what the
 * cascodes can give up and stay saturated. the gain is near 4.
 xr1 vdd xn vss sky130_fd_pr__res_high_po w=4 l=18.6

@@ -209,6 +209,18 @@ def read_tia(runs):
     return responses
 
 
+def read_chain(runs):
+    """|Z| from the photodiode to pap - pan, loop open, from the chain testbench at each corner."""
+    responses = {}
+    for corner in CORNERS:
+        path = Path(runs) / "spec" / "chain" / corner / "chain_ac.dat"
+        frequency, (_, chain) = read_wrdata(path, 2)
+        if np.any(chain <= 0):
+            raise PlotError(f"{path}: transfer to pap - pan is zero or negative")
+        responses[corner] = (frequency, chain / 1e3)
+    return responses
+
+
 def envelope(time, value, period):
     """Least, greatest and mean of value over each period, against the period's centre."""
     starts = np.arange(time[0], time[-1] - period / 2, period)
@@ -271,6 +283,17 @@ def plot_tia(responses, path):
     frequency_axis(axis)
     axis.set_ylabel("Transimpedance (dBOhm)")
     axis.legend(loc="lower center", title="iph 10.6 uA")
+    save(figure, path)
+
+
+def plot_chain(responses, path):
+    figure, axis = plt.subplots(layout="constrained")
+    for corner, (frequency, kilohm) in responses.items():
+        axis.plot(frequency, kilohm, color=COLOURS[corner], label=corner)
+    frequency_axis(axis)
+    axis.set_xlim(1e6, 1e10)
+    axis.set_ylabel("Photodiode to pap - pan (kOhm)")
+    axis.legend(loc="lower left", title="loop open")
     save(figure, path)
 
 
@@ -385,6 +408,7 @@ def main(argv=None):
         duty_limits = read_limits(LIMITS, "duty")
         offset_limits = read_limits(LIMITS, "offset")
         tia = read_tia(runs)
+        chain = read_chain(runs)
         startup = read_startup(runs)
         loop = read_loop(runs)
     except (PlotError, MeasureError) as error:
@@ -395,6 +419,7 @@ def main(argv=None):
     outdir.mkdir(parents=True, exist_ok=True)
     with plt.rc_context(STYLE):
         plot_tia(tia, outdir / "tia_response.png")
+        plot_chain(chain, outdir / "chain_response.png")
         plot_startup(startup, outdir / "startup.png")
         plot_duty(duty, duty_limits, outdir / "duty_power.png", model)
         plot_offset(offsets, offset_limits, outdir / "offset.png")

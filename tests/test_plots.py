@@ -9,7 +9,7 @@ from shoal.measure import MeasureError
 from shoal.plots import CORNERS, PHOTOCURRENTS, PlotError
 
 CASES = Path(__file__).parent / "cases"
-FIGURES = ["tia_response.png", "startup.png", "duty_power.png", "offset.png", "loop_gain.png"]
+FIGURES = ["tia_response.png", "chain_response.png", "startup.png", "duty_power.png", "offset.png", "loop_gain.png"]
 SAMPLES = 3
 
 
@@ -40,6 +40,8 @@ def fake_run(root):
 
         write_dat(spec / "tia_ac" / f"{corner}_iph_10.6u" / "tia_ac.dat", frequency,
                   [1800 / np.sqrt(1 + (frequency / 1e9) ** 2)])
+        write_dat(spec / "chain" / corner / "chain_ac.dat", frequency,
+                  [1800 / np.sqrt(1 + (frequency / 1e9) ** 2), 15e3 / np.sqrt(1 + (frequency / 7e8) ** 2)])
         gain = 1e3 / (1j * frequency / 3e3 + 1)
         write_dat(spec / "loop" / f"{corner}_iph_10.6u" / "loop.dat", frequency, [gain.real, gain.imag])
 
