@@ -174,3 +174,110 @@ CI over its 30 minutes
 ----------------------
 
 With the model testbench and its fault, the clean-clone CI took 35 minutes on 8 cores. The 70 duty runs of the receiver took 8074 CPU-seconds of it, and dcr_open at ff_cold, with its output swept in 5 mV steps, held the block configuration for 464 s. The duty testbench now limits its step to 20 ps instead of 10 ps, which moved duty by 0.008% at ss_hot and takes about 60% of the time, and dcr_open sweeps in 10 mV steps. The model testbench runs four of its block testbenches at a time and scales d2s_skew's drive and finds d2s_offset's decision with coarser sweeps than the block rows use.
+
+The entries below were met while the decision path was made fast. Their figures come from `signoff sim` runs of the chain testbench (benches/chain.sp) and the block testbenches on scratch variants of the cells, on the schematic, unless an entry says otherwise.
+
+Decision behind a 96 MHz chain
+------------------------------
+
+pa2's 3.4 kOhm poly loads drove d2s's two 42 um2 gates, and the chain from the photodiode to pap - pan fell 3 dB at 71 to 87 MHz over the corners while the TIA alone reached 1.3 to 2.4 GHz. Duty moved 6.4% per uA of offset at tt and 10.6 uA. pa2 now runs 1.2 mA a side into 480 Ohm, and pa1 drives it from 1.9 kOhm, so the chain reaches 693 MHz at ss_hot with tia_pair and pa1 extracted.
+
+pa2's pair loading pa1
+----------------------
+
+With pa2 at 1 mA a side through a 40 um lvt pair, pa1's 3.9 kOhm loads saw about 70 fF and put pa1's pole at 540 to 570 MHz, so the whole chain reached only 383 to 489 MHz. The gate capacitance of pa2's pair, not d2s, was most of pa1's load. A 24 um pair halves it, and pa1's loads were lowered to 1.9 kOhm with its current raised to about 220 uA a side.
+
+Output conductance of short lvt devices
+---------------------------------------
+
+An nfet_01v8_lvt pair at l=0.15 and 1.2 mA has 0.8 to 1.2 mS of output conductance, which shunted pa2's 480 Ohm loads and took 20 to 26% of its gain, most at ff. pa2's gain then spanned 1.83 to 2.21 over the corners with a constant-gm bias, as much as with a fixed one. The standard-Vt pair has about 0.6 mS and brought the span to 1.99 to 2.11. pa2's inputs sit high enough that the higher threshold costs no tail headroom.
+
+Constant-gm bias that never let go of its start-up
+-------------------------------------------------
+
+The first multipliers had a 1:20 sense copy of the PMOS mirror against a 1.2 uA load, so sense never rose and the kick held pg down for good. The bias current then did not depend on the multiplier's resistor at all (pa1's tails at 534 uA for every resistor from 10 to 52 kOhm at tt). The sense copy is now the mirror's own size. The same runs showed a pfet_01v8 mirror at l=1 leaving only 0.25 V across xb2 at ss_cold, and at 1.98 V the channel-length error between the mirror's drains set the current. The mirror is pfet_01v8_lvt at l=2, and the NMOS pair of the multiplier is at l of 1.1 to 1.4.
+
+Bias current set by mismatch
+----------------------------
+
+With a 1.6/0.5 unit device in pa2's multiplier, a 30-sample duty run at tt showed 0.36 mW of power sigma, because the few millivolts between xb1 and xb2 are a large share of the 50 to 100 mV that sets the current. The unit devices are now 4.5/1.4 (pa2) and 15/1.1 (pa1) with the same width to length, so the current density still follows the pair's.
+
+pa1 tails against the TIA's trip point
+--------------------------------------
+
+pa1's tails sit at the TIA's trip point less the pair's gate voltage, 0.12 V at ss_cold, and the TIA's single-ended swing moves them another 37 mV at 42.5 uA. Any more current in pa1 raises the gate voltage, and a wider pair loads the TIA (a 20% wider pair raised the TIA's peaking by 0.05 to 0.1 dB for 10 mV). The tails and their reference are at l=0.35, where vdsat falls to about 0.05 V, and the constant-gm bias gives the least current at the cold corners. The tails keep 0.011 V over vdsat at the end of the largest swing at ss_cold (pa_linearity).
+
+Z held within 1.3 times
+-----------------------
+
+The plan asks for Z within about 1.3 times over the corners. Three designs of the post-amplifier were run at the five corners. With pa2 on a fixed bias and pa1 unchanged, Z spanned 10.2 to 20.2 kOhm (1.98 times). With a constant-gm bias in both stages and an lvt pa2 pair, it spanned 1.67 times, because of the output conductance above. With the constant-gm bias and a standard-Vt pa2 pair it spans 11.3 to 16.5 kOhm (1.46 times), where the post-amplifier's own gain varies by only 1.11 times. The rest is the TIA, whose closed-loop Z spans 1551 to 2078 Ohm (1.34 times) because its feedback resistor moves by 13.8% in its body and 12.5% in its heads between the resistor corners. No gain that follows the post-amplifier's own resistors removes that, so 1.3 times is out of reach without a trim, and the row stays printed as unmet.
+
+pa1's degeneration below Magic's shortest body
+----------------------------------------------
+
+The 2 by 0.4 um res_high_po first chosen for pa1's degeneration cannot be drawn. Magic takes the first 0.08 um of body next to each head as contact and then needs 0.35 um of body (poly.1a), so the shortest body it passes is 0.51 um, while LVS compares the resistor's width and length with the schematic. The resistor is 2.14 by 0.51 um (263 Ohm) in both.
+
+Finger edges coupling pa1's outputs to its tails
+------------------------------------------------
+
+The first drawing of the new pa1 ran met1 along every 5 um strip of the pair's fingers, and each drain-to-source edge carried 0.82 fF, 7.5 fF from each output to its tail. pa1_bandwidth fell to 1283.5 MHz at ss_hot, extracted. The drains now carry met1 only over their inner 0.7 um and the sources stop 0.9 um short of it (0.39 fF an edge), which gives 1328.7 MHz.
+
+Post-amplifier shape of one zero and two poles
+----------------------------------------------
+
+The model's post-amplifier was first fitted with one zero and two poles from 10 MHz to 2 GHz. That form missed the gain by up to 23% near 2 GHz and read the chain's bandwidth 5% high. The chain held a pole-zero pair near 38 and 58 MHz (dcr's average loading pa2's old loads) and poles near 230 MHz and 2 GHz. The fit now takes a zero and up to three poles, and holds the chain within 2% from 10 MHz to 2 GHz.
+
+One slow decision lag in the model
+----------------------------------
+
+The model's d2s was one lag of about 1.2 ns, which still held a third of the previous edge after half a period, so the model's edge followed the previous crossing as well as the present one. Its jitter read 15.6 ps against 13.5 ps on the transistors under the same noise. The lag is now three lags of a third each, each sliced again, which gave 12.5 ps.
+
+Input noise density above 1 GHz
+-------------------------------
+
+The input-referred density of the receiver rises with frequency above 1 GHz (about 32 pA/rtHz at 3.2 GHz and 100 pA/rtHz near 5 GHz at tt), because the input capacitance makes the TIA's own noise grow there. A source shaped to it from .noise to 5 GHz is about 5 uA rms, and it doubles the time of the transistor run under noise (58 s without it, 123 s with it at tt). The chain passes only its low band, and the jitter it makes is noise alone: with the source off the transistors' rising-edge jitter reads 0.03 ps.
+
+d2s's first stage in triode at the largest swing
+------------------------------------------------
+
+At 42.5 uA the whole 0.42 mA tail of d2s's first stage passed one 2.5 kOhm load, and the cascodes reached vds - vdsat of -0.10 to -0.24 V at every corner, the pair down to -0.047 V. The skew from the pap - pan crossing to clk then moved with the light, by up to 20 ps at ss_cold. The tail is now 0.29 mA, the loads drop at most 0.63 V (ss_hot) with the whole tail, and the cascodes are 80 um wide so that their gate-source voltage leaves the pair its headroom when pap or pan peaks near vdd. shoal_blocks rows d2s_pair_saturation and d2s_cascode_saturation print the margins at three swings.
+
+d2s's offset after its first stage lost gain
+--------------------------------------------
+
+With the first stage's gain down to about 4, the second pair's mismatch is divided by only 4 at d2s's input. At 4 um2 a side it set half of d2s's offset at ff_hot (1.76 mV sigma in d2s_offset). The second pair is now 16 um2 a side with 2 um wide loads, which gave 1.52 mV sigma there, and d2s_offset at tt reads 3.03 mV at 3 sigma against 4.5 mV.
+
+Tail charge moving the first stage's level
+------------------------------------------
+
+pap and pan move together by up to 0.13 V between the two crossings of the large swing. With the first design's 160 um tail, the current that charged the tail node moved the first stage's output level differently at each crossing, and the skew at the large swing drifted from that at the small one. The tail is now 24 um at l=0.5 for 0.29 mA, from a 1 um reference, which keeps the tail node light.
+
+PMOS copies at 0.15 um
+----------------------
+
+The mirror stage's PMOS copies were first 0.15 um long. The copy into nd sits at a lower drain voltage than its diode and lost 8% of its current to the channel-length effect, so d2s's fixed offset reached 1.9 mV at ff_hot. They are 0.2 um long now, and xms, 1.7% wider than xmn6, centres the fixed offset (-0.44 to +0.39 mV over the corners).
+
+dcr's footroom with pa2 on a constant-gm bias
+---------------------------------------------
+
+pa2's constant-gm bias carries the most current at ff_hot, where pap and pan sit at 0.945 V, 0.68 V under vdd. dcr's OTA then kept its gain only 0.090 V above vss at vctl, against the 0.1 V of dcr_footroom. The OTA's output mirror is now w=7 at l=4 (was 5), which lowers its gate-source voltage and gives 0.114 V at ff_hot. The planted mirror fault follows the new width (w=14 against 7).
+
+pa2's tails under pa1's lowest outputs
+--------------------------------------
+
+pa2's tails keep only 0.037 V over vdsat at ff_hot at the end of the largest swing (pa_linearity at commit a0319b1), against the 50 mV of the design review (W3). pa1's constant-gm bias carries the most current where its loads are lowest, so pa1's outputs, pa2's inputs, sit lowest at ff_hot. A 36 um pair with about 180 Ohm of degeneration gave 0.077 V with Z and the linearity row where they were, and a 30 um pair 0.059 V, but the wider pair's gate and Miller capacitance pull pa1's own bandwidth under its 1200 MHz row (1144 and 1269 MHz at ss_hot on the schematic, against 1439 MHz with 24 um; the extracted cell runs about 7.7% lower). The 24 um pair stays, and the row stays unmet with its three attempts (doc/attempts).
+
+pa1's tails against 50 mV
+-------------------------
+
+pa1's tails keep 0.011 V over vdsat at ss_cold. A pair twice as wide raised that to 0.035 V but cost the chain 80 MHz at ss_hot (561.6 MHz against 550) and the linearity row (0.773 at ss_cold). The tail sits at the TIA's trip point less the pair's gate-source voltage, so the 50 mV needs a change of the drawn core; the row stays unmet with its three attempts (doc/attempts).
+
+Cascodes at 0.15 um and ff_cold's dc sweeps
+-------------------------------------------
+
+Every block testbench that holds d2s (dcr_open, dcr_boost, pa_linearity, d2s_skew) ran 4 to 9 times longer at ff_cold than at the other corners: dcr_open took 901 s and dcr_boost 614 s there, and set the block configuration's time in CI. At each point of a dc sweep Newton failed, then both gmin steppings, and source stepping found the point (1464 failures in dcr_boost's 801 points). Removing parts of d2s in a copy of the deck traced it to the first stage's cascodes at l=0.15: the kit's 0.15 um bin has a negative eta0 at ff, which ngspice warns of. At l=0.18 the same sweep finds every point directly (a d2s_skew run at ff_cold took 23 s instead of about 100 s). The cascodes are 100/0.18 so that their gate-source voltage, the pair's headroom, stays near the 80/0.15 device's (pair margin 0.041 V at ss_cold and the largest swing, against 0.046 V).
+
+CI's time doubled by one missed row
+-----------------------------------
+
+With transimpedance_window, a missed row of the design's own, in signoff/shoal_rx.toml, the faults check ran every row of that configuration a second time on a clean copy (``signoff run ... --only =spec --items=`` with no items named) before it planted the faults, at 4 cores: the receiver's configuration then took about as long again as its own rows. The row is now judged in signoff/shoal_blocks.toml, which has no faults, from pa_linearity's DC sweep, the same DC transfer from the photodiode to pap - pan as the chain testbench's; extraction is capacitance only, so the drawn cells do not move it.
