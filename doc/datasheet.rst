@@ -6,7 +6,7 @@ shoal-receiver is an optical clock receiver IP for SKY130. It converts the curre
 Function
 --------
 
-An inverter TIA converts the photocurrent to a voltage against a dark replica of itself. A two-stage post-amplifier (pa1, pa2) amplifies the difference to pap and pan. A DC-restore loop (dcr) averages pap - pan, integrates it on a 20 pF MIM capacitor and drives an NMOS sink at the TIA input, which removes the average photocurrent. The decision threshold therefore sits at the middle of the optical swing at any power, and the offsets of the TIA, its replica and the post-amplifier lie inside the loop. A slew boost in dcr speeds acquisition after power-up and after a loss of light, and a floor holds the sink at its turn-on from the supply ramp. A differential-to-single-ended stage (d2s) drives the kit inverter sky130_fd_sc_hd__inv_4, and its last stage cancels that inverter's rise-fall skew.
+An inverter TIA converts the photocurrent to a voltage against a dark replica of itself. A two-stage post-amplifier (pa1, pa2) amplifies the difference to pap and pan. Each stage takes its tail current from a constant-gm bias, a beta multiplier whose resistor is the same poly as the stage's loads, so that its gain is a ratio of resistors over process and temperature. pa2 runs about 1.2 mA a side into 480 Ohm loads, so the chain from the photodiode to the decision at pap - pan has 696 MHz or more at every corner, and the clock's edges are decided on a steep signal. A DC-restore loop (dcr) averages pap - pan, integrates it on a 20 pF MIM capacitor and drives an NMOS sink at the TIA input, which removes the average photocurrent. The decision threshold therefore sits at the middle of the optical swing at any power, and the offsets of the TIA, its replica and the post-amplifier lie inside the loop. A slew boost in dcr speeds acquisition after power-up and after a loss of light, and a floor holds the sink at its turn-on from the supply ramp. A differential-to-single-ended stage (d2s) drives the kit inverter sky130_fd_sc_hd__inv_4: a cascoded first stage that stays saturated over the whole swing, a second resistive stage, a mirror stage, and a last stage that is one finger of the kit inverter, so that each clk edge passes one rising and one falling transition and the inverter's rise-fall skew cancels.
 
 ::
 
@@ -69,7 +69,7 @@ Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C), ff_
 Specification
 -------------
 
-Transistor figures come from ``signoff run signoff/shoal_rx.toml`` at commit 5ce0312. In that run tia_pair and pa1 are simulated from their extracted layouts (capacitance only), and pa2, dcr, d2s and the kit inverter from their schematics, so the source column says "extracted core". Model figures come from the model testbench at the five corners in ``make model-sweep`` at commit a1b2271, which fits the Verilog-A model to block runs with the same extracted cells. Margin is the distance from the worst value to the nearer limit.
+Transistor figures come from ``signoff run signoff/shoal_rx.toml`` in ``make test`` at commit 04efc04. In that run tia_pair and pa1 are simulated from their extracted layouts (capacitance only), and pa2, dcr, d2s and the kit inverter from their schematics, so the source column says "extracted core". Model figures come from the model and jitter testbenches in the same run, which fit the Verilog-A model to block runs with the same extracted cells at each corner. Margin is the distance from the worst value to the nearer limit.
 
 .. list-table::
    :header-rows: 1
@@ -84,32 +84,32 @@ Transistor figures come from ``signoff run signoff/shoal_rx.toml`` at commit 5ce
    * - Transimpedance, 100 MHz, loop closed
      - 58 dBOhm or more
      - 63.8 dBOhm
-     - ff_hot, 42.5 uA
+     - ff_hot, 10.6 uA
      - 5.8 dB
      - extracted core
    * - TIA bandwidth (-3 dB)
      - 400 MHz or more
-     - 1155 MHz
+     - 1067 MHz
      - ss_hot, 42.5 uA
-     - 755 MHz
+     - 667 MHz
      - extracted core
    * - TIA peaking above 100 MHz
      - 1 dB or less
-     - 0.38 dB
-     - ss_cold, 42.5 uA
-     - 0.62 dB
+     - 0.39 dB
+     - ss_cold, 10.6 uA
+     - 0.61 dB
      - extracted core
    * - Duty, every cycle from 500 to 700 ns
      - 46 to 54%
-     - 48.78 to 50.29%
-     - ss_cold, 42.5 uA (low end)
-     - 2.78%
+     - 50.14 to 50.50%
+     - ss_cold, 42.5 uA (high end)
+     - 3.50%
      - extracted core
    * - Duty at tt
      - 46 to 54%
-     - 49.62 to 50.01%
+     - 50.14 to 50.21%
      - tt, 42.5 uA
-     - 3.62%
+     - 3.79%
      - extracted core
    * - Clock frequency
      - 249 to 251 MHz
@@ -125,91 +125,258 @@ Transistor figures come from ``signoff run signoff/shoal_rx.toml`` at commit 5ce
      - extracted core
    * - Start-up, duty settled after the supply ramp
      - 500 ns or less
-     - 306 ns
-     - ff_hot, 10.6 uA
-     - 194 ns
+     - 274 ns
+     - ss_hot, 10.6 uA
+     - 226 ns
      - extracted core
    * - Supply power at tt
      - 11 mW or less
-     - 4.39 mW
+     - 8.71 mW
      - tt, 42.5 uA
-     - 6.61 mW
+     - 2.29 mW
      - extracted core
    * - Residual offset, 3 sigma of 30 samples
      - -0.6 to 0.6 uA
-     - -0.341 to 0.343 uA
-     - ff_hot, 10.6 uA
-     - 0.257 uA
+     - -0.442 to 0.482 uA
+     - ff_hot, 10.6 uA (high end)
+     - 0.118 uA
      - extracted core
    * - Loop phase margin
      - 60 deg or more
-     - 72.6 deg
-     - ss_cold, 42.5 uA
-     - 12.6 deg
+     - 77.5 deg
+     - ff_cold, 42.5 uA
+     - 17.5 deg
      - extracted core
    * - Loop unity-gain frequency
      - 2 to 6 MHz
-     - 2.46 to 5.62 MHz
-     - ff_cold, 42.5 uA (high end)
-     - 0.38 MHz
+     - 2.30 to 5.21 MHz
+     - ss_hot, 10.6 uA (low end)
+     - 0.30 MHz
      - extracted core
    * - Input-referred noise at ss_hot
      - 0.4 uA rms or less
-     - 0.169 uA
+     - 0.195 uA
      - ss_hot, 42.5 uA
-     - 0.231 uA
+     - 0.205 uA
      - extracted core
    * - Model TIA bandwidth against the extracted transistors
      - 10% or less
-     - 2.57%
-     - ss_hot, 10.6 uA
-     - 7.43%
+     - 1.69%
+     - ff_hot, 10.6 uA
+     - 8.31%
      - model, extracted core
-   * - Model mean duty, 12.5 to 50 uW at 10 dB
+   * - Model duty at 12.5, 25 and 50 uW, 10 dB, each power
      - 46 to 54%
-     - 49.80 to 50.00%
-     - ss_cold (low end)
-     - 3.80%
-     - model
+     - 50.03 to 50.22%
+     - ss_hot, 50 uW (high end)
+     - 3.78%
+     - model, extracted core
    * - Offset stretch, 3 sigma (gates nothing)
      - -0.3 to 0.3 uA
-     - 0.343 uA (missed)
+     - 0.482 uA (missed)
      - ff_hot, 10.6 uA
-     - -0.043 uA
+     - -0.182 uA
      - extracted core
    * - Duty stretch (gates nothing)
      - 48 to 52%
-     - 49.57 to 50.29%
-     - ff_cold, 10.6 uA (low end)
-     - 1.57%
+     - 50.14 to 50.39%
+     - ss_hot, 10.6 uA (high end)
+     - 1.61%
      - extracted core
 
-The design's own rows in the same run add start-up within 400 ns at every corner (306 ns worst, ff_hot, 10.6 uA) and, over 30 mismatch samples at ss_hot and ff_hot and 10.6 uA, duty of 48.13 to 51.70% and start-up of 370 ns or less (ff_hot).
+The stretch rows gate nothing. The offset stretch (0.3 uA at 3 sigma) is missed at ff_hot, 10.6 uA, with 0.482 uA (mean 0.059 uA, 3 sigma 0.423 uA): d2s's share is 0.353 uA at 3 sigma and the loop's 0.227 uA. d2s's share grew when its first stage was given a gain near 4 to stay saturated over the whole swing, and it is largest where Z is lowest.
 
-The stretch rows gate nothing. The offset stretch (0.3 uA at 3 sigma) is missed at ff_hot, because Z spans 10.5 to 21.0 kOhm over corners and d2s dominates the offset where Z is lowest.
+Design's own rows
+-----------------
+
+The same run judges the design's own rows below, which hold the decision path, the mismatch and the model to the design's budgets (architecture, Budgets; design review W1 to W8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 18 10 20
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+     - Source
+   * - Bandwidth from the photodiode to pap - pan, loop open
+     - 550 MHz or more
+     - 696 MHz
+     - ss_hot
+     - 146 MHz
+     - extracted core
+   * - Duty moved per uA of input offset
+     - 2.5% or less
+     - 1.65%
+     - ss_hot, 10.6 uA
+     - 0.85%
+     - extracted core
+   * - Rising-edge jitter at 10.6 uA, seeded noise, 200 edges (tt and ss_hot; estimate from .noise)
+     - 8.5 ps rms or less
+     - 7.08 ps
+     - ss_hot
+     - 1.42 ps
+     - extracted core
+   * - Skew, pap - pan crossing to clk
+     - -40 to 40 ps
+     - -9.9 ps
+     - ss_hot, 10.6 uA
+     - 30.1 ps
+     - extracted core
+   * - Skew at 42.5 uA less skew at 10.6 uA
+     - 10 ps or less
+     - 6.4 ps
+     - ss_hot
+     - 3.6 ps
+     - extracted core
+   * - Duty, 30 mismatch samples, every cycle (ss_hot, ff_hot)
+     - 46 to 54%
+     - 49.53 to 51.50%
+     - ss_hot, sample 4 (high end)
+     - 2.50%
+     - extracted core
+   * - Duty, 30 mismatch samples, mean and 3 sigma of each sample's mean (ss_hot, ff_hot)
+     - 46 to 54%
+     - 48.82 to 51.69%
+     - ss_hot (high end)
+     - 2.31%
+     - extracted core
+   * - Start-up, design target
+     - 400 ns or less
+     - 274 ns
+     - ss_hot, 10.6 uA
+     - 126 ns
+     - extracted core
+   * - Start-up, 30 mismatch samples (ss_hot, ff_hot)
+     - 500 ns or less
+     - 310 ns
+     - ss_hot, sample 22
+     - 190 ns
+     - extracted core
+   * - pa1 and pa2 bias settled after the supply ramp
+     - 150 ns or less
+     - 86 ns
+     - ss_hot, 10.6 uA
+     - 64 ns
+     - extracted core
+   * - Z from the photodiode to pap - pan (signoff/shoal_blocks.toml, pa_linearity)
+     - 13.2 to 17.1 kOhm
+     - 11.29 to 16.50 kOhm (missed)
+     - ff_hot (low end)
+     - -1.91 kOhm
+     - schematic; a DC figure
+   * - Model output noise at pap - pan against .noise
+     - 10% or less
+     - 2.4%
+     - ff_cold
+     - 7.6%
+     - model, extracted core
+   * - Model bandwidth to pap - pan against the chain testbench
+     - 10% or less
+     - 1.7%
+     - tt
+     - 8.3%
+     - model, extracted core
+   * - Model jitter against the transistors under the same noise (tt)
+     - 20% or less
+     - 8.0%
+     - tt
+     - 12.0%
+     - model, extracted core
+
+Three of the design's own rows are missed and stand in signoff/pending, each with its attempts in doc/attempts: Z's window (above), and pa1's and pa2's tail margins (0.011 V at ss_cold and 0.037 V at ff_hot against 0.05 V, in ``signoff run signoff/shoal_blocks.toml`` in the same ``make test``, every cell from its schematic). The crossings that CI does not run are in doc/crossings.rst, and the rows missed there are in signoff/pending too.
+
+Power is limited at tt only; over the corners it runs from 5.8 mW (ss_cold) to 12.1 mW (ff_cold, 1.98 V), most of it in pa2's constant-gm bias, which gives the most current where the poly is lowest.
+
+Decision path and jitter
+------------------------
+
+The chain testbench (benches/chain.sp) opens the loop at the sink and drives the receiver from the photodiode. Its AC run gives the DC transimpedance to pap - pan and the -3 dB bandwidth under it, and two 64 ns transients at 17.35 and 69.55 uA peak to peak give the duty moved per uA of offset (from how long pap - pan stays above and below a level shifted by Z times 0.1 uA) and the delays from the pap - pan crossings to clk's edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Z (kOhm)
+     - Bandwidth (MHz)
+     - Duty per uA, 17.35 / 69.55 uA pp (%)
+     - Skew, 17.35 / 69.55 uA pp (ps)
+   * - tt
+     - 14.63
+     - 904
+     - 1.28 / 0.35
+     - -6.0 / -4.1
+   * - ss_hot
+     - 16.50
+     - 696
+     - 1.65 / 0.45
+     - -9.9 / -3.6
+   * - ss_cold
+     - 15.73
+     - 734
+     - 1.56 / 0.44
+     - -6.3 / -4.1
+   * - ff_cold
+     - 12.06
+     - 1140
+     - 1.03 / 0.27
+     - -5.5 / -2.5
+   * - ff_hot
+     - 11.28
+     - 969
+     - 1.19 / 0.31
+     - -7.9 / -1.7
+
+Jitter comes from transistors: the jitter testbench runs the duty testbench's receiver at 10.6 uA and 10 dB with a seeded input noise current (seed 1) whose density follows the noise testbench's input-referred spectrum to 5 GHz, and reads the rms of the rising edges' deviation from a fitted 250 MHz grid over 200 edges after lock. ngspice's devices are silent in transient, so the figure is an estimate from .noise. The model runs under the same noise record beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (ps rms)
+     - Model (ps rms)
+     - Model against transistors
+   * - tt
+     - 5.41
+     - 5.85
+     - 8.0%
+   * - ss_hot
+     - 7.08
+     - 7.53
+     - 6.4%
+
+Before the model's decision range (V_cmp) and last lag (tau_f) were fitted from d2s's block runs, they were fixed at 2 mV and 100 ps, and the model read 5.34 ps against 5.42 ps at tt (``signoff run`` at commit d4c1294, with d2s's cascodes at 0.15 um). Fitted, V_cmp is d2s's first stage's input range, near 120 mV, and the model's jitter reads 8% high. With that commit's fit at tt and the same noise record, V_cmp from 1 to 120 mV moved the model's jitter by up to 7% (5.31 to 5.74 ps), and tau_f halved or doubled by 4 to 5% (scratch runs of the model alone).
+
+The duty testbench also prints the sink's shortfall against the average photocurrent at 500 to 700 ns: 0.02 to 0.09 uA at 10.6 uA and 0.70 to 1.75 uA at 42.5 uA (ss_cold the largest), and the floor's leak into vctl, 20 to 27 nA, which the loop takes up as about 4 nA at the input.
 
 Typical characteristics
 -----------------------
 
 .. figure:: figures/tia_response.png
 
-   Transimpedance at the TIA output with the loop closed, 10.6 uA, at the five corners (extracted core, run of commit 5ce0312).
+   Transimpedance at the TIA output with the loop closed, 10.6 uA, at the five corners (extracted core, run of commit 04efc04).
+
+.. figure:: figures/chain_response.png
+
+   Transimpedance from the photodiode to the decision (pap - pan) with the loop open, at the five corners (chain testbench; extracted core, run of commit 04efc04).
 
 .. figure:: figures/startup.png
 
-   clk and pap - pan after the supply ramp at tt and ss_hot, 10.6 uA (extracted core, run of commit 5ce0312).
+   clk and pap - pan after the supply ramp at tt and ss_hot, 10.6 uA (extracted core, run of commit 04efc04).
 
 .. figure:: figures/duty_power.png
 
-   Duty against optical power at 10 dB extinction. The bars are the transistor figures at 12.5 and 50 uW (extracted core, run of commit 5ce0312), and the lines are the model over the sweep (doc/model_sweep.rst).
+   Duty against optical power at 10 dB extinction. The bars are the transistor figures at 12.5 and 50 uW (extracted core, run of commit 04efc04), and the lines are the model over the sweep (doc/model_sweep.rst).
 
 .. figure:: figures/offset.png
 
-   Residual input-referred offset with the loop closed, 30 mismatch samples at each corner and photocurrent (extracted core, run of commit 5ce0312).
+   Residual input-referred offset with the loop closed, 30 mismatch samples at each corner and photocurrent (extracted core, run of commit 04efc04).
 
 .. figure:: figures/loop_gain.png
 
-   DC-restore loop gain, 10.6 uA, at the five corners (extracted core, run of commit 5ce0312).
+   DC-restore loop gain, 10.6 uA, at the five corners (extracted core, run of commit 04efc04).
 
 Behavioural model
 -----------------
@@ -220,11 +387,17 @@ model/shoal_rx.va is a Verilog-A model of the receiver from the photodiode curre
 
    \ddot y + \frac{\omega_n}{Q}\dot y + \omega_n^2 y = \omega_n^2 Z_0 i
 
-for the TIA (the RUNE paper, section 3.1), then a post-amplifier u = V_lim tanh(G y / V_lim) with one pole f_pa, the RC average with its pole f_rc, and the OTA, whose current g_m (avg(u) - V_os,ota) saturates at I_up above and I_dn below. The OTA and the floor charge C_int, and the floor adds current only below its level V_floor. The sink draws k (w ln(1 + exp((v_ctl - V_t)/w)))^2 with w = 50 mV. d2s and the kit inverter are a tanh decision at V_os,d2s followed by a lag for their common delay and a last lag whose rise and fall time constants give their skew.
+for the TIA (the RUNE paper, section 3.1). The post-amplifier limits first and filters after, as the chain does:
 
-The model testbench (signoff's model, a command) runs block testbenches at each corner with tia_pair and pa1 extracted: the TIA, pa1 and pa2 chain (AC and a DC sweep), dcr_open, dcr_offset, dcr_boost, dcr_floor, d2s_skew, d2s_offset, the noise testbench, and the integrator's capacitors from the netlist. It fits the model to them and never to the receiver's closed-loop figures. It then compares the model's TIA bandwidth with that of the receiver's tia_ac testbench at both photocurrents, and runs the model under light at 12.5, 25 and 50 uW with 10 dB extinction. A seeded PWL noise current at 100 ps steps, whose density gives the noise testbench's input-referred rms over its 1 GHz band, drives the model in every transient.
+.. math::
 
-The fitted parameters, from the model testbench at each corner in ``make model-sweep`` at commit a1b2271:
+   p = V_{lim} \tanh(G y / V_{lim}), \qquad u = p \, \frac{1 + s \tau_z}{(1 + s \tau_1)(1 + s \tau_2)(1 + s \tau_3)}
+
+with a zero and up to three poles (a time constant of zero leaves its corner out). The RC average with its pole f_rc follows, then the OTA, whose current g_m (avg(u) - V_os,ota) saturates at I_up above and I_dn below. The OTA and the floor charge C_int, and the floor adds current only below its level V_floor. The sink draws k (w ln(1 + exp((v_ctl - V_t)/w)))^2 with w = 50 mV. d2s and the kit inverter are a decision tanh((u - V_os,d2s)/V_cmp), three lags of tau_a/3 each sliced again (one slow lag kept a third of the previous edge after half a period and turned it into jitter), and a last lag whose time constant is tau_r while clk rises and tau_f while it falls.
+
+The model testbench (signoff's model, a command, shoal/model_bench.py) runs block testbenches at each corner with tia_pair and pa1 extracted: the chain from the photodiode to pap - pan (AC and a DC sweep, loop open), dcr_open, dcr_offset, dcr_boost, dcr_floor, d2s_skew, d2s_offset with a wide sweep of d2s's first stage, the noise testbench extended to 6 GHz, tia_ac, and the integrator's capacitors from the netlist. It fits the model to them and never to the receiver's closed-loop figures: Z_0, f_n and Q from the TIA's response, the zero and poles from the chain over the TIA from 10 MHz to 2 GHz, G and V_lim from the DC sweep, V_cmp as the input range of d2s's first stage (the input at which its fitted tanh reaches tanh(1)), tau_f from clk's 90 to 10% fall in d2s_skew as one pole, and tau_a and tau_r from d2s_skew's delays. A seeded PWL noise current at 100 ps steps (seed 1), whose density follows the receiver's input-referred spectrum (.noise at pap - pan over the chain's gain, to 5 GHz), drives the model in every transient. The testbench then compares the model's TIA bandwidth with that of the receiver's tia_ac testbench at both photocurrents, its bandwidth to pap - pan with the chain testbench's, and its output noise at pap - pan with .noise, and runs it under light at 12.5, 25 and 50 uW with 10 dB extinction, judging the duty at each power. The jitter testbench (the same command with --jitter) runs the transistor receiver and the model under one seeded noise record.
+
+The fitted parameters, from the model testbench at each corner in ``make model-sweep`` at commit 1d9759d (the cells of commit 04efc04, tia_pair and pa1 extracted):
 
 .. list-table::
    :header-rows: 1
@@ -236,77 +409,95 @@ The fitted parameters, from the model testbench at each corner in ``make model-s
      - ff_cold
      - ff_hot
    * - Z0 (kOhm)
-     - 1.835
-     - 2.078
-     - 1.991
-     - 1.583
-     - 1.551
+     - 1.839
+     - 2.081
+     - 1.993
+     - 1.586
+     - 1.554
    * - fn (GHz)
-     - 1.462
-     - 1.045
-     - 1.083
-     - 1.955
-     - 1.514
+     - 1.323
+     - 0.960
+     - 1.004
+     - 1.747
+     - 1.369
    * - Q
-     - 0.830
+     - 0.836
      - 0.825
-     - 0.840
-     - 0.820
-     - 0.818
+     - 0.839
+     - 0.831
+     - 0.814
    * - G
-     - 8.97
-     - 8.91
-     - 10.51
-     - 8.23
-     - 6.76
+     - 7.96
+     - 7.93
+     - 7.89
+     - 7.60
+     - 7.26
    * - V_lim (V)
-     - 1.309
-     - 1.037
-     - 1.105
-     - 1.333
-     - 1.189
-   * - f_pa (MHz)
-     - 126.9
-     - 119.1
-     - 124.2
-     - 140.7
-     - 139.2
+     - 1.600
+     - 1.466
+     - 1.223
+     - 1.845
+     - 1.676
+   * - tau_z (ps)
+     - 3636
+     - 84
+     - 80
+     - 0
+     - 22
+   * - tau_1 (ps)
+     - 3790
+     - 162
+     - 156
+     - 120
+     - 106
+   * - tau_2 (ps)
+     - 113
+     - 162
+     - 156
+     - 44
+     - 106
+   * - tau_3 (ps)
+     - 113
+     - 0
+     - 0
+     - 44
+     - 0
    * - f_rc (MHz)
-     - 31.6
-     - 26.8
-     - 28.1
-     - 37.1
-     - 34.7
+     - 49.7
+     - 41.7
+     - 43.9
+     - 58.9
+     - 54.4
    * - g_m (uS)
      - 337
-     - 281
-     - 317
-     - 384
-     - 327
+     - 284
+     - 322
+     - 381
+     - 322
    * - I_up (uA)
-     - 77.7
-     - 90.9
-     - 81.9
-     - 57.4
-     - 67.3
+     - 77.6
+     - 83.5
+     - 43.7
+     - 86.2
+     - 89.8
    * - I_dn (uA)
-     - 103.6
-     - 122.3
-     - 116.4
-     - 74.8
-     - 83.7
+     - 103.4
+     - 113.0
+     - 67.0
+     - 108.5
+     - 108.7
    * - V_os,ota (mV)
-     - -0.155
-     - -0.233
-     - -0.133
-     - -0.159
-     - -0.248
+     - -0.122
+     - -0.144
+     - -0.064
+     - -0.145
+     - -0.245
    * - V_os,d2s (mV)
-     - -0.012
-     - 0.216
-     - 0.405
-     - -0.459
-     - -0.065
+     - 0.133
+     - 0.271
+     - 0.428
+     - -0.392
+     - 0.310
    * - C_int (pF)
      - 20.12
      - 22.52
@@ -314,47 +505,47 @@ The fitted parameters, from the model testbench at each corner in ``make model-s
      - 17.84
      - 17.84
    * - V_floor (V)
+     - 0.424
+     - 0.386
+     - 0.472
      - 0.423
-     - 0.385
-     - 0.471
-     - 0.423
-     - 0.334
+     - 0.333
    * - k (uA/V2)
      - 107.6
      - 78.8
-     - 94.8
+     - 94.9
      - 139.9
-     - 114.4
+     - 114.5
    * - V_t (V)
      - 0.323
      - 0.273
      - 0.352
      - 0.340
      - 0.264
+   * - V_cmp (mV)
+     - 118.4
+     - 142.8
+     - 116.2
+     - 108.7
+     - 137.8
    * - tau_a (ps)
-     - 1184
-     - 1527
-     - 1418
-     - 959
-     - 1221
+     - 1240
+     - 1560
+     - 1448
+     - 1063
+     - 1298
    * - tau_r (ps)
-     - 90
-     - 68
-     - 101
-     - 118
-     - 106
+     - 46
+     - 62
+     - 63
+     - 35
+     - 46
    * - tau_f (ps)
-     - 100
-     - 100
-     - 100
-     - 100
-     - 100
-   * - Noise density (pA/sqrt(Hz))
-     - 4.97
-     - 5.31
-     - 4.51
-     - 5.11
-     - 6.53
+     - 58
+     - 84
+     - 77
+     - 46
+     - 63
 
 The model testbench's figures at each corner in the same run:
 
@@ -362,48 +553,48 @@ The model testbench's figures at each corner in the same run:
    :header-rows: 1
 
    * - Corner
-     - TIA bandwidth, model / extracted (MHz), at 10.6 and at 42.5 uA
-     - Error (%)
+     - TIA bandwidth error, 10.6 / 42.5 uA (%)
+     - Chain bandwidth, model / transistors (MHz)
+     - Output noise error (%)
      - Duty at 12.5, 25, 50 uW (%)
-     - Mean duty (%)
      - Jitter at 12.5, 25, 50 uW (ps rms, estimate)
    * - tt
-     - 1663 / 1627, 1654 / 1626
-     - 2.18, 1.72
-     - 49.94, 50.01, 50.05
-     - 50.00
-     - 11.6, 5.6, 2.4
+     - 1.36 / 0.63
+     - 888 / 904
+     - 0.75
+     - 50.06, 50.10, 50.12
+     - 6.0, 3.4, 2.3
    * - ss_hot
-     - 1185 / 1156, 1182 / 1155
-     - 2.57, 2.35
-     - 49.86, 50.01, 50.09
-     - 49.99
-     - 13.1, 6.1, 2.8
+     - 1.61 / 1.14
+     - 698 / 696
+     - 2.15
+     - 50.14, 50.20, 50.22
+     - 7.8, 3.4, 2.2
    * - ss_cold
-     - 1241 / 1212, 1236 / 1211
-     - 2.44, 2.06
-     - 49.66, 49.83, 49.90
-     - 49.80
-     - 10.7, 4.8, 2.3
+     - 1.49 / 0.88
+     - 737 / 734
+     - 2.15
+     - 50.07, 50.13, 50.22
+     - 6.2, 3.2, 1.9
    * - ff_cold
-     - 2200 / 2158, 2184 / 2157
-     - 1.95, 1.28
-     - 50.00, 49.93, 49.91
-     - 49.95
-     - 10.3, 5.5, 3.0
+     - 1.33 / 0.33
+     - 1145 / 1140
+     - 2.38
+     - 50.13, 50.13, 50.18
+     - 5.4, 2.1, 1.6
    * - ff_hot
-     - 1705 / 1663, 1698 / 1662
-     - 2.54, 2.18
-     - 49.73, 49.85, 49.90
-     - 49.83
-     - 14.8, 7.2, 3.4
+     - 1.69 / 1.04
+     - 974 / 969
+     - 1.98
+     - 50.03, 50.11, 50.13
+     - 8.0, 3.5, 1.4
 
-The sweep of the model over optical power (12.5, 25 and 50 uW) and extinction (6, 10 and 14 dB) at the five corners, over 2.4 us records with duty and jitter read over the last 1.2 us (300 cycles), is in doc/model_sweep.rst. Over that grid the model's duty lies between 49.60% (ss_cold, 12.5 uW, 6 dB) and 50.11%, and its rising-edge jitter between 1.5 and 19.9 ps rms (ff_hot, 12.5 uW, 6 dB). ngspice's devices are silent in transient, so these jitter figures are estimates from .noise through the model.
+The sweep of the model over optical power (12.5, 25 and 50 uW) and extinction (6, 10 and 14 dB) at the five corners, over 2.4 us records with duty and jitter read over the last 1.2 us (300 cycles), is in doc/model_sweep.rst. Over that grid, in ``make model-sweep`` at commit 1d9759d, the model's duty lies between 49.99% (ff_hot, 12.5 uW, 6 dB) and 50.24% (ss_cold, 50 uW, 14 dB), single cycles between 49.02 and 50.95%, and its rising-edge jitter between 0.8 ps (ff_cold, 50 uW, 14 dB) and 10.5 ps rms (ff_hot, 12.5 uW, 6 dB). ngspice's devices are silent in transient, so these jitter figures are estimates from .noise through the model.
 
 Layout
 ------
 
-tia_pair and pa1 are drawn by layout/draw.py and pass DRC (KLayout and Magic) and LVS (Netgen) in signoff/tia_pair.toml and signoff/pa1.toml. The TIA and replica inverter fingers stand in an ABBA row for each device type with dummies at the ends, their feedback resistors are interdigitated, and the pa1 pair is a cross-quad with dummies. pa2, dcr and d2s are not drawn yet. Area is reported, not judged.
+tia_pair and pa1 are drawn by layout/draw.py and pass DRC (KLayout and Magic) and LVS (Netgen) in signoff/tia_pair.toml (commit 909d703) and signoff/pa1.toml (commit a0319b1). The TIA and replica inverter fingers stand in an ABBA row for each device type with dummies at the ends, and their feedback resistors are interdigitated. pa1 was redrawn for its constant-gm bias: its pair is a cross-quad of four 20/0.15 lvt devices with dummies, its tails and the bias devices stand beside it, and the drains carry met1 only over their inner 0.7 um so that each output couples little to its tail. Extracted, pa1 loaded by pa2 keeps 1328.7 MHz at ss_hot against 1439.3 MHz on the schematic. pa2, dcr and d2s are not drawn yet, and neither drawn cell has the boundary, edge pins and supply straps that integration needs (design review W9 to W13). Area is reported, not judged.
 
 .. list-table::
    :header-rows: 1
@@ -413,7 +604,7 @@ tia_pair and pa1 are drawn by layout/draw.py and pass DRC (KLayout and Magic) an
    * - tia_pair
      - 662.3
    * - pa1
-     - 1536.1
+     - 1202.6
 
 .. figure:: figures/tia_pair.png
 
@@ -438,8 +629,8 @@ Three deliberate faults, each a patch in tests/faults that ``signoff run`` appli
      - The dcr OTA's input pair wired to the wrong averaged inputs.
      - loop_pm (the loop testbench reads -98 to -107 deg)
    * - ota_mirror_ratio
-     - The dcr OTA's output mirror device drawn at w=10 against its diode's w=5.
-     - model_duty, through the OTA offset that the fit reads from dcr_offset (a model testbench run at tt with the patch applied, at commit bafe32f, read an OTA offset of 19.4 mV and a mean duty of 62.3%)
+     - The dcr OTA's output mirror device drawn at w=14 against its diode's w=7.
+     - model_duty, through the OTA offset that the fit reads from dcr_offset. The model testbench on the patched cells at the five corners, every cell from its schematic (scratch runs at commit 1d9759d), read OTA offsets of 15.9 to 23.4 mV and duty at 12.5 uW of 52.7 to 55.3%, past 54% at ss_hot (54.48%) and ff_hot (55.30%). The faster decision leaves the fault less duty to move than before (62.3% at tt at commit bafe32f), so it is caught with less margin.
    * - tia_finger_contact
      - A missing poly contact that leaves one TIA inverter finger's gate open.
      - LVS of tia_pair

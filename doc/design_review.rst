@@ -148,3 +148,127 @@ The slew boost and the comparing floor change the loop's architecture, so the ch
      - shoal_rx startup_target: 294 ns at ss_hot, 10.6 uA; startup_mismatch: 362 ns at ss_hot and 370 ns at ff_hot, the worst of 30 samples each.
 
 The reviewer also recorded what held: no boost current at lock (also at ff, 1.98 V and 100 C), leakage into vctl under 1 nA, a floor that starts at every corner, no overshoot or limit cycle of vctl, an RC average pole of 29 to 41 MHz, 192.6 uA in dcr, and a dcr share of 0.247 uA at 3 sigma in the receiver's offset.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The second landing (tia_pair and pa1 drawn, the model, the datasheet) was read the same way, in scratch copies: every device's operating point in the closed-loop duty testbench at the five corners and both photocurrents with the drawn cells extracted, the model and the transistor receiver under the same seeded input noise, and the layout script, its GDS and the extracted netlists. W9 to W13 concern drawing for integration, which comes with the macro and is listed in signoff/pending.
+
+Figures in the last column come from ``signoff run`` of signoff/shoal_rx.toml (tia_pair and pa1 extracted, pa2, dcr and d2s from their schematics) and signoff/shoal_blocks.toml (every cell from its schematic) in ``make test`` at commit 04efc04.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - W1
+     - The decision was slow. From the input to pap - pan the receiver fell 3 dB near 96 MHz, because pa2's 3.4 kOhm loads drove d2s's gates. Duty moved 7.5 to 9% per uA of offset and rising-edge jitter was 13.3 to 14.5 ps rms at 10.6 uA.
+     - blocks the specification at its offset limit
+     - pa2 runs about 1.2 mA a side into 480 Ohm through a 24 um standard-Vt pair, and pa1 drives it from 1.9 kOhm at about 220 uA a side. Both stages take their tail currents from constant-gm biases, so their gains are resistor ratios. No follower stands between pa2 and d2s (M5).
+     - shoal_rx rows chain_bandwidth (696 MHz at ss_hot, worst, to 1140 MHz at ff_cold), duty_per_offset (1.65% per uA at ss_hot and 10.6 uA, worst) and jitter (5.41 ps at tt and 7.08 ps at ss_hot).
+   * - W2
+     - d2s's first stage left saturation at the largest swing, so the skew from the pap - pan crossing to clk moved with the light by up to 20 ps.
+     - costs margin
+     - The first stage's loads carry their whole 0.29 mA tail in 0.63 V or less, with wider and longer cascodes (100/0.18). A second resistive stage before the mirror stage restores the gain, and the last stage is one finger of the kit inverter.
+     - shoal_blocks rows d2s_pair_saturation and d2s_cascode_saturation at three swings (the pair 0.041 V at ss_cold and the cascodes 0.158 V at ss_hot, both at the 1.25 V swing). shoal_rx rows skew and skew_spread (-9.9 to -1.7 ps, and 6.4 ps of spread at ss_hot, worst).
+   * - W3
+     - pa1's and pa2's tails touched the triode edge at the slow corners, the loop's null sat 1.37 to 1.59 uA below the mean light at 42.5 uA, and Z spanned 2 times.
+     - costs margin
+     - pa1's tails are at l=0.35 with vdsat near 0.05 V, and its constant-gm bias carries the least current at the cold corners; pa2's tails are 400 um wide. Neither reaches 50 mV: pa1's tail sits at the TIA's trip point less the pair's gate-source voltage, and pa2 pairs wide enough for it load pa1 under its own bandwidth row. Three attempts at each are recorded, and both rows stay unmet. Z spans 1.46 times, which the TIA's own 1.34 times bounds, so the 1.3 times of the budget is out of reach without a trim. The sink's shortfall at 42.5 uA is 0.70 to 1.75 uA (ss_cold), no smaller than the review found; no run has separated its cause. Duty at 42.5 uA lies at 50.15 to 50.50%, ss_cold the furthest from 50%.
+     - shoal_blocks rows pa1_tail_margin and pa2_tail_margin (pa1 0.011 V at ss_cold and pa2 0.037 V at ff_hot, both missed against 50 mV, listed in signoff/pending with their attempts in doc/attempts), pa_linearity (0.807 at ss_cold, met). shoal_blocks row transimpedance_window, from pa_linearity's DC sweep, out of reach (11.29 to 16.50 kOhm, 1.46 times). The duty testbench prints sink_shortfall_ua. The offset stretch row (0.3 uA, gates nothing) stands at 0.482 uA at ff_hot, 10.6 uA, d2s's share 0.353 uA and the loop's 0.227 uA at 3 sigma.
+   * - W4
+     - The floor leaks 20 to 25 nA into vctl at lock, where the record said none.
+     - cosmetic
+     - The record is corrected in dcr's netlist. The leak is about 4 nA at the input.
+     - The duty testbench prints floor_current_na (20 to 27 nA).
+   * - W5
+     - The model's input noise was one rms figure spread over 1 GHz, 0.62 times too weak at the output.
+     - false figure
+     - The seeded source follows the input-referred spectrum of .noise (onoise over the gain to pap - pan) to 5 GHz.
+     - shoal_rx row model_noise (2.4% at ff_cold, worst).
+   * - W6
+     - The model's single-pole post-amplifier turned noise into 1.34 to 1.42 times the transistors' jitter.
+     - false figure
+     - The post-amplifier is the tanh limit followed by a fitted zero and up to three poles, and the model's d2s is three short lags. Its decision range V_cmp is fitted to d2s's first stage and its last lag tau_f to clk's fall, both from d2s's block testbenches.
+     - shoal_rx row model_jitter at tt (5.85 ps against 5.41 ps, 8.0%).
+   * - W7
+     - Paths to a false pass: the mean duty of three powers, the fit written before the checks, a sweep that went on after a failed corner, and fits that returned their search bound.
+     - false pass
+     - Duty is printed for each power, the fit is written last, ``make model-sweep`` stops at a failed corner and fails on a missed point, and every search raises at its bound.
+     - tests/test_fit.py, tests/test_model_bench.py, tests/test_model_sweep.py.
+   * - W8
+     - The model's bandwidth row saw only the TIA.
+     - costs the model's worth
+     - The model's bandwidth from the input to pap - pan, loop open, is compared with the chain testbench's.
+     - shoal_rx row model_chain_bandwidth (1.7% at tt, worst).
+   * - W9
+     - tia_pair's vdd and vss are 0.41 um met1 rails that carry 1.48 mA at ff and 1.98 V, 3.6 mA/um fed from one end.
+     - blocks integration
+     - Rails or met2 straps sized for the current at 100 C. Open: it belongs to drawing every block for integration, after the modes.
+     - signoff/pending, row macro.
+   * - W10
+     - Neither drawn cell has a boundary or pin shapes, so no LEF can be made; pa1's pins sit inside the cell, and the route from tia and ref crosses pa1's outputs.
+     - blocks integration
+     - A boundary, edge pins, supply straps and a LEF for each drawn cell. Open, for the same reason. pa1 was redrawn for its new schematic at the standard of its first drawing, pins inside.
+     - signoff/pending, row macro.
+   * - W11
+     - The photodiode input runs between other straps and crosses six risers; extraction costs 8% of the TIA's bandwidth.
+     - costs margin
+     - Grounded shields beside and over in. Open, for the same reason.
+     - signoff/pending, row macro.
+   * - W12
+     - One dummy at each end of the ABBA rows leaves the TIA's fingers nearer the diffusion ends than the replica's, about 2.3 mV of trip-point difference at tt.
+     - costs margin
+     - Three dummies at each end, or two with ABBAABBA. Open, for the same reason.
+     - signoff/pending, row macro.
+   * - W13
+     - No guard rings, substrate taps far from the Rf array, and no fill-blocking shapes over in.
+     - costs margin at integration
+     - Guard rings, fill blocks and Magic's antenna check on each drawn cell. Open, for the same reason.
+     - signoff/pending, row macro.
+
+Review of the plan for the decision path and the modes
+------------------------------------------------------
+
+Before the decision path was changed, the changed plan (its budget rows, the modes and their faults) was read by hand from the kit's models and the clock-gating cell's Liberty. Nothing was simulated. The modes are not built yet, so their cases stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - M1
+     - Pulling every mirror gate to vss in power-down turns the PMOS mirrors fully on, leaves some nodes floating, and counts the photodiode's current as the receiver's.
+     - blocks the power-down mode
+     - Every node gets a defined power-down state, and the row measures the receiver's own current with a photodiode junction in the testbench.
+     - with the modes (signoff/pending)
+   * - M2
+     - An asynchronous pd or clear cuts clk_q's last pulse, and noise toggles clk when the modulation stops under light.
+     - blocks the qualified clock
+     - pd first clears clk_ok and the analog goes down after two falling clk edges or a time-out, and d2s gets about 1 uA of symmetric hysteresis.
+     - with the modes (signoff/pending)
+   * - M3
+     - Thresholds in volts at pap - pan move with Z.
+     - blocks the sig row
+     - The detector's threshold is an input-referred current through a copy of the gain path.
+     - with the modes (signoff/pending)
+   * - M4
+     - The decision-path targets disagreed with each other and the jitter target could not be met at 400 MHz.
+     - costs margin
+     - 550 MHz or more at every corner, 2.5% per uA or less, and 8.5 ps or less at tt and ss_hot.
+     - shoal_rx rows chain_bandwidth, duty_per_offset and jitter (W1).
+   * - M5
+     - A source-follower pair between pa2 and d2s has no headroom at ss_hot.
+     - blocks the specification at ss_hot if chosen
+     - No follower. pa2 drives d2s and dcr directly.
+     - shoal_rx row chain_bandwidth at ss_hot.
+
+The review of the drawn core also recorded what held: the boost is off at lock, the kick releases by 50 to 75 ns, vctl has no second equilibrium, the drawn cells' parasitics cost little duty, and Magic's antenna check found nothing on the drawn core.
