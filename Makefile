@@ -11,7 +11,7 @@ CROSSING_CORNERS := ff_hot_hv ss_hot_plow ss_cold_plow ff_cold_phigh ff_hot_phig
 BLOCK_BENCHES := tia_pair_ac pa_linearity dcr_open dcr_floor d2s_skew
 RECEIVER_BENCHES := duty loop tia_ac chain light_loss light_step
 
-.PHONY: setup receiver test pytest signoff sizing layout model model-sweep crossings clean figures
+.PHONY: setup receiver test pytest signoff sizing layout model model-sweep crossings clean figures qualify-bench qualify-netlist
 
 setup: $(VENV)/ready
 
@@ -30,6 +30,17 @@ sizing: setup
 
 layout: setup
 	$(PYTHON) layout/draw.py build/gds
+
+# the qualifying logic: its Icarus testbench, and its gate netlist as a SPICE subcircuit of kit
+# cells (the flow runs first), built into build/logic and never committed
+qualify-bench: setup
+	$(PYTHON) -m shoal.logic bench
+
+qualify-netlist: build/logic/qualify.spice
+
+build/logic/qualify.spice: rtl/qualify.sv $(wildcard flow/qualify/*) | setup
+	$(PYTHON) -m shoal.logic flow
+	$(PYTHON) -m shoal.logic netlist
 
 model: build/model/shoal_rx.osdi
 

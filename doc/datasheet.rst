@@ -17,7 +17,7 @@ An inverter TIA converts the photocurrent to a voltage against a dark replica of
                                  +--[pa1]--[pa2]-- pap,pan --+---------------+
            (dark) [replica]- ref+                            +--[d2s]-- slice --[inv_4]-- clk
 
-The receiver contains no logic.
+The receiver contains no logic yet. The qualifying logic of the modes (rtl/qualify.sv) is built and judged on its own, and is not yet part of shoal_rx.
 
 Pins
 ----
@@ -617,7 +617,7 @@ tia_pair and pa1 are drawn by layout/draw.py and pass DRC (KLayout and Magic) an
 Planted faults
 --------------
 
-Three deliberate faults, each a patch in tests/faults that ``signoff run`` applies to a copy, show that the checks catch a slip of each kind. The receiver has no logic, so no logic fault exists.
+Four deliberate faults, each a patch in tests/faults that ``signoff run`` applies to a copy, show that the checks catch a slip of each kind.
 
 .. list-table::
    :header-rows: 1
@@ -634,3 +634,6 @@ Three deliberate faults, each a patch in tests/faults that ``signoff run`` appli
    * - tia_finger_contact
      - A missing poly contact that leaves one TIA inverter finger's gate open.
      - LVS of tia_pair
+   * - qualify_sync_clear
+     - The qualifying logic's counter and clk_ok cleared on the next clk edge instead of at once.
+     - qualify_failures, the logic's own testbench (39 failures in a scratch run of the patched copy)

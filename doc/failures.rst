@@ -281,3 +281,25 @@ CI's time doubled by one missed row
 -----------------------------------
 
 With transimpedance_window, a missed row of the design's own, in signoff/shoal_rx.toml, the faults check ran every row of that configuration a second time on a clean copy (``signoff run ... --only =spec --items=`` with no items named) before it planted the faults, at 4 cores: the receiver's configuration then took about as long again as its own rows. The row is now judged in signoff/shoal_blocks.toml, which has no faults, from pa_linearity's DC sweep, the same DC transfer from the photodiode to pap - pan as the chain testbench's; extraction is capacitance only, so the drawn cells do not move it.
+
+The entries below were met while the qualifying logic was built. Their figures come from its testbench, its flow and scratch ngspice runs of its gates.
+
+clk_q's high time through the kit's clock buffers
+-------------------------------------------------
+
+With the gate held open and clk at 50%, clk_q's duty is 51.56% at tt, 50.96% at ss_hot, 53.11% at ss_cold, 51.66% at ff_cold and 51.91% at ff_hot (scratch SPICE of the clk to clk_q path, no wiring). Every non-inverting kit stage delays its fall more than its rise; at ss_cold each clkbuf_8 of the tree adds about 38 ps, dlclkp 20 ps and the output clkbuf_4 29 ps. Without a clock tree and output buffers about 20 ps remain, but clk's load doubles to about 40 fF. Not repaired: the choice moves d2s's skew balance and clk's own duty rows, so it is made with the receiver as a whole.
+
+Delay cells on the ports
+------------------------
+
+Left to itself, the flow buffered every port with clkdlybuf4s15_1, and Magic's full rules flag licon.8a inside that cell while the flow's KLayout deck passes it. The ports are buffered with clkbuf_4 instead, and Magic then finds nothing.
+
+down's half-cycle path
+----------------------
+
+An output delay on clk's rising edge turned the falling-edge flop behind down into a half-cycle path with 0.08 ns of slack. The analog blocks read down with no clock, so it is bounded at 1.5 ns instead.
+
+Testbench races
+---------------
+
+The clear checker first polled in 10 ps steps and blamed a clk edge 1 to 3 ps after sig for clk_ok's fall; it now notes the edge count at the moment clk_ok falls. Checks at +1 ps raced stimulus placed at +1 ps, so stimulus near an edge moves by 2 and 5 ps. Icarus's $isunknown read 1 for a concatenation of known zeros, so a reduction XOR compared with x takes its place. Yosys rejects an initial assert, so the check of N is a generate-if that Yosys and Icarus both read.

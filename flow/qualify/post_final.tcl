@@ -1,0 +1,7 @@
+# worst slack of each corner, for shoal.logic
+set report [open $::env(REPORTS_DIR)/qualify_slack.rpt w]
+foreach corner $::env(CORNERS) {
+  puts $report [format "setup %s %.4f" $corner [sta::worst_slack -corner $corner -max]]
+  puts $report [format "hold %s %.4f" $corner [sta::worst_slack -corner $corner -min]]
+}
+close $report

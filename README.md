@@ -58,7 +58,9 @@ The drawn cells, from layout/draw.py (doc/figures/tia_pair.png and pa1.png), jud
 
 The model rows come from the model and jitter testbenches in the same run. The model testbench runs block testbenches at the corner (tia_pair and pa1 extracted), fits the Verilog-A model (model/shoal_rx.va) to them, and compares the model's TIA bandwidth, its bandwidth to pap - pan and its output noise with the transistors', and its duty at each optical power with the limits; the jitter testbench then runs the transistor receiver and the model under the same seeded noise. `make model-sweep` at commit 1d9759d runs the fitted model over optical power and extinction for duty and jitter (doc/model_sweep.rst).
 
-Three planted faults are caught by `signoff run`: the dcr OTA's inputs swapped (tests/faults/ota_inputs_swapped.patch, caught by loop_pm), the dcr OTA's output mirror device drawn twice as wide as its diode (tests/faults/ota_mirror_ratio.patch, w=14 against 7, caught by model_duty through the OTA offset that the model reads from dcr_offset), and a missing poly contact that leaves one TIA inverter finger's gate open (tests/faults/tia_finger_contact.patch, caught by LVS of tia_pair). The receiver has no logic, so no logic fault exists.
+The qualifying logic of the modes, rtl/qualify.sv, is built on its own and not yet part of shoal_rx. It counts whole clk cycles while sig is high and raises clk_ok after N of them (64 for now), clears at once when sig falls or pd rises, and passes clk to clk_q through the kit's clock-gating cell sky130_fd_sc_hd__dlclkp. Run with `signoff sim` from the files of the commit that adds it, its own testbench (benches/qualify_tb.sv, Icarus) reports no failure, and one routed run of its OpenROAD flow (flow/qualify) at 250 MHz with the slow and fast Liberty gives 0.304 ns of setup slack and 0.039 ns of hold slack, with no DRC or antenna violation, in 70 cells.
+
+Four planted faults are caught by `signoff run`: the dcr OTA's inputs swapped (tests/faults/ota_inputs_swapped.patch, caught by loop_pm), the dcr OTA's output mirror device drawn twice as wide as its diode (tests/faults/ota_mirror_ratio.patch, w=14 against 7, caught by model_duty through the OTA offset that the model reads from dcr_offset), a missing poly contact that leaves one TIA inverter finger's gate open (tests/faults/tia_finger_contact.patch, caught by LVS of tia_pair), and the qualifying logic's clear made synchronous to clk (tests/faults/qualify_sync_clear.patch, caught by its own testbench).
 
 The datasheet (doc/datasheet.rst) gives every row with its worst value, margin and source. signoff/pending lists what is still open, with its reason.
 
@@ -71,11 +73,11 @@ make receiver
 make test
 ```
 
-`make test` draws the layouts into build/gds (`make layout`), compiles the model (`make model`), runs pytest and then `signoff run` on each configuration in signoff/. CI runs .ci/run, which installs the system packages first, then runs `make receiver` from the fresh clone, and then calls `make test`. `make sizing` prints the TIA design point. `make -j4 crossings` runs the crossings outside CI (about 25 minutes on 8 cores) and rewrites doc/crossings.rst. `make model-sweep` runs the model's sweep outside CI (about 15 minutes on 8 cores) and rewrites doc/model_sweep.rst and doc/model_sweep.csv, and `make figures` draws the datasheet's plots from a run of signoff/shoal_rx.toml (MODEL_SWEEP=doc/model_sweep.csv adds the model's curve).
+`make test` draws the layouts into build/gds (`make layout`), compiles the model (`make model`), runs pytest and then `signoff run` on each configuration in signoff/. CI runs .ci/run, which installs the system packages first, then runs `make receiver` from the fresh clone, and then calls `make test`. `make sizing` prints the TIA design point. `make qualify-bench` runs the qualifying logic's testbench, and `make qualify-netlist` runs its flow and writes its gates as a SPICE subcircuit into build/logic. `make -j4 crossings` runs the crossings outside CI (about 25 minutes on 8 cores) and rewrites doc/crossings.rst. `make model-sweep` runs the model's sweep outside CI (about 15 minutes on 8 cores) and rewrites doc/model_sweep.rst and doc/model_sweep.csv, and `make figures` draws the datasheet's plots from a run of signoff/shoal_rx.toml (MODEL_SWEEP=doc/model_sweep.csv adds the model's curve).
 
 ## Tools
 
-The project needs signoff, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. It also needs ngspice 45, the SKY130 PDK under $PDK_ROOT (sky130A), and Python 3.11 or later with numpy and pytest (requirements.txt). signoff's layout checks use Magic, Netgen and KLayout, and layout/draw.py uses the klayout Python module (requirements.txt). The model needs OpenVAF, and the plots need matplotlib and Pillow (requirements.txt).
+The project needs signoff, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The qualifying logic needs Icarus, Yosys, OpenROAD and KLayout, with the OpenROAD flow scripts at $FLOW_HOME. It also needs ngspice 45, the SKY130 PDK under $PDK_ROOT (sky130A), and Python 3.11 or later with numpy and pytest (requirements.txt). signoff's layout checks use Magic, Netgen and KLayout, and layout/draw.py uses the klayout Python module (requirements.txt). The model needs OpenVAF, and the plots need matplotlib and Pillow (requirements.txt).
 
 ## Contents
 
@@ -84,8 +86,10 @@ The project needs signoff, the project's sign-off command (`signoff help`). Only
 | cells/ | one SPICE subcircuit a block: tia_pair, pa1, pa2, dcr, d2s, and the levels rx_core and shoal_rx |
 | benches/ | ngspice testbenches of the receiver (tia_ac, duty, offset, loop, noise, chain, light_loss, light_step) and of the blocks; crossings_rx.toml and crossings_blocks.toml, the configurations of `make crossings`. The model and jitter testbenches are commands (shoal/model_bench.py) |
 | signoff/ | shoal_rx.toml (the specification's rows, with the locked limits, and the receiver's own rows), shoal_blocks.toml (the design's own block rows), tia_pair.toml and pa1.toml (the drawn cells), pending |
-| shoal/ | sizing.py (TIA sizing, RUNE paper, section 3.1), measure.py (testbench figures), crossings.py (the crossings table), fit.py and model_bench.py (the model's fit and testbench), model_sweep.py, plots.py (the datasheet's plots) |
+| shoal/ | sizing.py (TIA sizing, RUNE paper, section 3.1), measure.py (testbench figures), logic.py (the qualifying logic's testbench, flow and gate netlist), crossings.py (the crossings table), fit.py and model_bench.py (the model's fit and testbench), model_sweep.py, plots.py (the datasheet's plots) |
 | model/ | shoal_rx.va, the Verilog-A model |
+| rtl/ | qualify.sv, the qualifying logic of the modes |
+| flow/ | qualify/, its OpenROAD flow configuration |
 | layout/ | draw.py (the klayout.db script that draws tia_pair and pa1), figures.py (their PNGs) |
 | tests/ | pytest cases; cases/ holds hand-solved sizing cases, faults/ the planted faults as patches |
 | doc/ | datasheet.rst, design_review.rst, failures.rst, attempts/ (the recorded attempts at each row still missed), crossings.rst (generated by `make crossings`), model_sweep.rst and .csv (generated by `make model-sweep`), figures/ |
