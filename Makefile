@@ -52,7 +52,8 @@ crossings: setup layout
 	rm -rf build/crossings
 	$(MAKE) $(CROSSING_CORNERS:%=build/crossings/blocks/%/spec/table.md) \
 	  $(SIGNOFF_CORNERS:%=build/crossings/receiver/%/spec/table.md) \
-	  $(CROSSING_CORNERS:%=build/crossings/receiver/%/spec/table.md)
+	  $(CROSSING_CORNERS:%=build/crossings/receiver/%/spec/table.md) \
+	  $(CROSSING_CORNERS:%=build/crossings/offset/%/spec/table.md)
 	$(PYTHON) -m shoal.crossings build/crossings doc/crossings.rst
 
 build/crossings/blocks/%/spec/table.md:
@@ -61,6 +62,11 @@ build/crossings/blocks/%/spec/table.md:
 
 build/crossings/receiver/%/spec/table.md:
 	signoff sim benches/crossings_rx.toml $(RECEIVER_BENCHES) --corner $* --samples 0 -j 2 --out build/crossings/receiver/$* \
+	  || echo "signoff sim exited $$? at $*: a missed row, or a run that gave no table (shoal.crossings then fails)"
+
+# the offset testbench with its 30 mismatch samples, at the crossings alone
+build/crossings/offset/%/spec/table.md:
+	signoff sim benches/crossings_rx.toml offset --corner $* -j 2 --out build/crossings/offset/$* \
 	  || echo "signoff sim exited $$? at $*: a missed row, or a run that gave no table (shoal.crossings then fails)"
 
 # the model over optical power and extinction, run once outside CI (about 15 minutes): make model-sweep.

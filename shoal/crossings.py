@@ -138,6 +138,9 @@ def write(root, block_corners, receiver_corners, crossing_corners):
         ("Receiver", "receiver", receiver_corners,
          "The receiver's testbenches and the loss and step of light, judged against the specification's rows "
          "and the project's recovery rows."),
+        ("Offset", "offset", block_corners,
+         "The offset testbench over 30 fixed-seed mismatch samples at each crossing, at 10.6 and 42.5 uA, judged "
+         "against the specification's offset rows and the project's own offset row at the crossings."),
     ]
     for title, group, corners, words in sections:
         order, cells, limits, units, found = group_table(root / group, corners)

@@ -48,6 +48,33 @@ def test_garbled_value_fails(tmp_path):
         crossings.read_values(path)
 
 
+def receiver_values(folder, corner):
+    (folder / corner / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        f"loop_ugf,{corner} iph=10.6u,3.2,MHz,schematic\n")
+
+
+def test_offset_at_the_crossings_has_its_own_section(tmp_path):
+    row = "| offset | at least -0.6, at most 0.6 | {} | uA | {} | -0.4 | {} | {} |\n"
+    table(tmp_path / "blocks", "x1", ["| bandwidth | at least 1 | 2 | MHz | x1 | 2 | 2 | met on the schematic |\n"])
+    table(tmp_path / "receiver", "x1", ["| bandwidth | at least 1 | 2 | MHz | x1 | 2 | 2 | met on the schematic |\n"])
+    receiver_values(tmp_path / "receiver", "x1")
+    table(tmp_path / "offset", "x1", [row.format(0.754, "x1 iph=10.6u", 0.754, "missed on the schematic")])
+    text, problems = crossings.write(tmp_path, ["x1"], ["x1"], {"x1": ("ss", "1.62", "0", "low")})
+    assert problems == []
+    offset = text.split("Offset\n------")[1].split("Recovery against the loop")[0]
+    assert "0.754 (missed)" in offset
+    assert "bandwidth" not in offset
+
+
+def test_missing_offset_run_fails(tmp_path):
+    table(tmp_path / "blocks", "x1", ["| bandwidth | at least 1 | 2 | MHz | x1 | 2 | 2 | met on the schematic |\n"])
+    table(tmp_path / "receiver", "x1", ["| bandwidth | at least 1 | 2 | MHz | x1 | 2 | 2 | met on the schematic |\n"])
+    receiver_values(tmp_path / "receiver", "x1")
+    with pytest.raises(CrossingsError, match="missing"):
+        crossings.write(tmp_path, ["x1"], ["x1"], {"x1": ("ss", "1.62", "0", "low")})
+
+
 def test_recovery_sits_beside_five_loop_time_constants(tmp_path):
     path = tmp_path / "tt" / "spec"
     path.mkdir(parents=True)
