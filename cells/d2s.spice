@@ -3,10 +3,27 @@
 * bias
 * narrow tails keep the tail nodes light. pap and pan move together by up to 0.13 V between the two
 * crossings of the large swing, and the current that charges tail1 moves the first stage's output level.
+* the mirror stage's tail copies ib. the first two stages copy nbias, which follows vgs over a poly
+* resistor, so their load drops and gains hold at the low poly corners, where the mirror stage's
+* offset counted for most and its pair left saturation (ss_cold_plow).
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt1 tail1 ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 0.29 mA
-xmt2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.09 mA
+xmt1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=34 l=0.5 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74 $ 0.38 mA at tt
+xmt2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.12 mA at tt
 xmt3 tail3 ib vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ 0.23 mA
+
+* vgs over poly
+* ib's copy runs down two stacked diodes. the follower matches the upper one in density and body,
+* so rbias carries the lower one's vgs. wide diodes keep the stack 0.17 V under vdd at ss_cold.
+xmr pcopy ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpr1 pcopy pcopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpr2 stack pcopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmd1 stack stack vgsref vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmd2 vgsref vgsref vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmf pbias stack rtop vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 20 uA at tt
+xrb rtop vss vss sky130_fd_pr__res_high_po w=1 l=99
+xpb1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xpb2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xmb's density
 
 * input pair, cascoded, poly loads
 xm1 dn inp tail1 vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06 $ 42 um2 for 0.8 mV sigma
@@ -18,14 +35,14 @@ xm2 dp inn tail1 vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=12 ad=12.18 as=14.21 
 xmc1 xn vdd dn vss sky130_fd_pr__nfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xmc2 xp vdd dp vss sky130_fd_pr__nfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 * the whole tail passes one load at the largest swing, and its drop (0.63 V at ss_hot) is what the
-* cascodes can give up and stay saturated. the gain is near 4.
+* cascodes can give up and stay saturated. the gain is 4.2 at ss_hot and 5 at tt.
 xr1 vdd xn vss sky130_fd_pr__res_high_po w=4 l=18.6
 xr2 vdd xp vss sky130_fd_pr__res_high_po w=4 l=18.6
 
 * second pair, poly loads
 * a second limiting stage before the mirrors, so the mirror stage sees nearly the same edge at every
-* swing and its offset is divided by about 15. the loads drop 0.65 V at most, which keeps this pair
-* saturated with a gate at vdd. the first stage's gain is only about 4, so this pair is 16 um2 a side
+* swing and its offset is divided by 11 to 29. the loads drop 0.65 V at most, which keeps this pair
+* saturated with a gate at vdd. the first stage's gain is only 3.3 to 5.8, so this pair is 16 um2 a side
 * and its loads 2 um wide: at 4 um2 it set half of d2s's offset at ff_hot (1.76 mV sigma).
 xm5 yp xn tail2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.8 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xm6 yn xp tail2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.8 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -46,7 +63,7 @@ xmp6 nd mirror vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.2 nf=2 ad=2.03 as=4.06 p
 * the pull-down passes one mirror more, so a carries 25 fF to keep the pull-up in step
 xca a vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xmn6 nd nd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xms b nd vss vss sky130_fd_pr__nfet_01v8 w=3.05 l=0.5 ad=0.8845 as=0.8845 pd=6.68 ps=6.68 $ pull-down, the current of xm4; 1.7% over xmn6 centres the fixed offset (-0.44 to +0.39 mV over the corners)
+xms b nd vss vss sky130_fd_pr__nfet_01v8 w=3.05 l=0.5 ad=0.8845 as=0.8845 pd=6.68 ps=6.68 $ pull-down, the current of xm4; 1.7% over xmn6 centres the fixed offset (-0.26 to +0.10 mV over the corners, -0.40 to +0.38 mV at the crossings)
 
 * inverters
 xmn4 c b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
