@@ -88,11 +88,13 @@ def _shape_log(f, log_gain, zeros, poles):
     return log_gain + _corner(f, zeros).sum(axis=0) - _corner(f, poles).sum(axis=0)
 
 
-def _refine(f, target, log_gain, zeros, poles, steps=300):
-    """Levenberg-Marquardt on log gain and log corner frequencies, least squares in log magnitude."""
+def _refine(f, target, log_gain, zeros, poles, steps=300, gain_free=True):
+    """Levenberg-Marquardt on log corner frequencies, and log gain unless it is held, least squares in log magnitude."""
     theta = np.concatenate([[log_gain], zeros, poles])
     count = len(zeros)
     signs = np.concatenate([[0.0], np.ones(count), -np.ones(len(poles))])
+    free = np.ones(len(theta), dtype=bool)
+    free[0] = gain_free
 
     def residual(values):
         return _shape_log(f, values[0], values[1:1 + count], values[1 + count:]) - target
@@ -101,11 +103,14 @@ def _refine(f, target, log_gain, zeros, poles, steps=300):
     damping = 1e-3
     for _ in range(steps):
         ratio = (f[None, :] / 10.0 ** theta[1:, None]) ** 2
-        jacobian = np.vstack([np.ones_like(f), -signs[1:, None] * math.log(10) * ratio / (1 + ratio)]).T
+        jacobian = np.vstack([np.ones_like(f), -signs[1:, None] * math.log(10) * ratio / (1 + ratio)]).T[:, free]
         normal = jacobian.T @ jacobian
         gradient = jacobian.T @ residual(theta)
-        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)) + 1e-15 * np.eye(len(theta)), -gradient)
+        step = np.zeros_like(theta)
+        step[free] = np.linalg.solve(normal + damping * np.diag(np.diag(normal)) + 1e-15 * np.eye(len(gradient)), -gradient)
+        # corners are log10 of a frequency, kept within 1 mHz to 1 PHz where a flat direction would run away
         trial = theta + step
+        trial[1:] = np.clip(trial[1:], -3.0, 15.0)
         trial_cost = float(np.sum(residual(trial) ** 2))
         if trial_cost < cost:
             done = cost - trial_cost < 1e-14 * max(cost, 1e-30) or trial_cost < 1e-24
@@ -120,10 +125,12 @@ def _refine(f, target, log_gain, zeros, poles, steps=300):
     return theta[0], theta[1:1 + count], theta[1 + count:]
 
 
-def post_amplifier(f, gain, low, high, per_decade=8):
+def post_amplifier(f, gain, low, high, per_decade=8, dc_gain=None):
     """G, tz and the poles' time constants of G (1 + s tz) / ((1 + s t1)(1 + s t2)(1 + s t3)).
 
-    The gain magnitude is fitted between low and high by least squares in log magnitude. A zero
+    The gain magnitude is fitted between low and high by least squares in log magnitude, with G
+    held at dc_gain when that is given. A model that applies its own DC gain needs it held: with G
+    free, a pole-zero pair below low can scale the whole band, which such a model then lacks. A zero
     or pole that the response does not need is left out (time constant 0), so the form holds a
     pole-zero pair, two poles, or both. Corners start from the best point of a grid from a decade
     below low to a decade above high, where 'none' is a point too, and are then refined. A pole
@@ -139,6 +146,8 @@ def post_amplifier(f, gain, low, high, per_decade=8):
     keep = (f >= low) & (f <= high)
     if np.count_nonzero(keep) < 12:
         raise FitError(f"{np.count_nonzero(keep)} points between {low:g} and {high:g} Hz, at least 12 needed")
+    if dc_gain is not None and not dc_gain > 0:
+        raise FitError(f"dc gain {dc_gain:g} is not positive")
     f, target = f[keep], np.log(gain[keep])
     if target[-1] - target[0] > math.log(1 / math.sqrt(2)):
         raise FitError(f"the gain does not fall 3 dB between {low:g} and {high:g} Hz, so no pole can be fitted")
@@ -152,19 +161,25 @@ def post_amplifier(f, gain, low, high, per_decade=8):
     best = (math.inf, None, None)
     for zero in range(none + 1):
         rest = target[None, :] - table[zero][None, :] + poles
-        cost = np.sum((rest - rest.mean(axis=1, keepdims=True)) ** 2, axis=1)
+        if dc_gain is None:
+            cost = np.sum((rest - rest.mean(axis=1, keepdims=True)) ** 2, axis=1)
+        else:
+            cost = np.sum((rest - math.log(dc_gain)) ** 2, axis=1)
         k = int(np.argmin(cost))
         if cost[k] < best[0]:
             best = (cost[k], zero, triples[k])
     _, zero, triple = best
     zeros = [grid[zero]] if zero != none else []
     pole_list = [grid[k] for k in triple if k != none]
-    log_gain = float(np.mean(target - _shape_log(f, 0.0, zeros, pole_list)))
+    if dc_gain is None:
+        log_gain = float(np.mean(target - _shape_log(f, 0.0, zeros, pole_list)))
+    else:
+        log_gain = math.log(dc_gain)
 
     for _ in range(6):
         if not pole_list:
             raise FitError("no pole is left in the fit")
-        log_gain, refined_zeros, refined_poles = _refine(f, target, log_gain, zeros, pole_list)
+        log_gain, refined_zeros, refined_poles = _refine(f, target, log_gain, zeros, pole_list, gain_free=dc_gain is None)
         zeros, pole_list = list(refined_zeros), list(refined_poles)
         if min(zeros + pole_list) < floor:
             raise FitError(f"a corner at {10 ** min(zeros + pole_list):g} Hz lies below the sweep")

@@ -269,13 +269,15 @@ def fit_parameters(raw):
     """
     frequency, (tia, chain) = raw["chain_ac"]
     z0, fn, q = fit.second_order(frequency, tia, top=1.5 * measure.first_fall(frequency, tia))
-    _, tau_pz, (tau_p1, tau_p2, tau_p3), worst = fit.post_amplifier(frequency, chain / tia, *POST_AMPLIFIER_BAND)
 
     current, (transfer,) = raw["chain_dc"]
     slope = measure.slope_at_zero(current, transfer)
     if slope <= 0:
         raise fit.FitError(f"chain transfer falls with the light (slope {slope:g} V/A)")
     vlim = fit.tanh_limit(current, transfer, slope)
+    # the model applies the DC sweep's gain, so the shape is fitted with that gain held
+    _, tau_pz, (tau_p1, tau_p2, tau_p3), worst = fit.post_amplifier(frequency, chain / tia, *POST_AMPLIFIER_BAND,
+                                                                    dc_gain=slope / z0)
 
     ksink, vtsink = fit.sink_law(raw["vctl_10p6_v"], 10.6e-6, raw["vctl_42p5_v"], 42.5e-6)
     # the last lag is the last stage's own, one pole whose 10 to 90% time is clk's fall time

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -65,6 +66,7 @@ def corners(tz, poles):
     return zero, sorted(1 / (2 * math.pi * tau) for tau in poles if tau)
 
 
+CASES = Path(__file__).parent / "cases"
 BAND = np.logspace(7, math.log10(2e9), 101)
 
 
@@ -101,6 +103,34 @@ def test_post_amplifier_response_of_a_fit_matches_the_data():
     s = 2j * math.pi * BAND
     response = gain * np.abs((1 + s * tz) / np.prod([1 + s * tau for tau in poles], axis=0))
     assert np.allclose(response, data, rtol=1e-6)
+
+
+def test_post_amplifier_holds_a_given_dc_gain():
+    data = pole_zero(BAND, 9, [60e6], [40e6, 230e6, 2e9])
+    gain, tz, poles, worst = fit.post_amplifier(BAND, data, 10e6, 2e9, dc_gain=9)
+    zero, found = corners(tz, poles)
+    assert gain == pytest.approx(9, rel=1e-12)
+    assert zero == pytest.approx(60e6, rel=1e-3)
+    assert found == pytest.approx([40e6, 230e6, 2e9], rel=1e-3)
+    assert worst < 0.01
+
+
+def test_post_amplifier_with_a_held_gain_keeps_the_band_at_that_gain():
+    # with a free gain this response took a pole-zero pair at 2.4 and 3.9 MHz, which scaled the band by 0.61
+    # against the DC gain that the model applies
+    data = np.loadtxt(CASES / "chain_ac_ff_hot.csv", delimiter=",", skiprows=3)
+    f, ratio = data[:, 0], data[:, 2] / data[:, 1]
+    gain, tz, poles, worst = fit.post_amplifier(f, ratio, 10e6, 2e9, dc_gain=7.2607)
+    s = 2j * math.pi * f
+    response = gain * np.abs((1 + s * tz) / np.prod([1 + s * tau for tau in poles], axis=0))
+    band = (f >= 10e6) & (f <= 2e9)
+    assert np.max(np.abs(response[band] / ratio[band] - 1)) < 0.05
+    assert all(1 / (2 * math.pi * tau) > 10e6 for tau in [tz, *poles] if tau > 0)
+
+
+def test_post_amplifier_refuses_a_gain_that_is_not_positive():
+    with pytest.raises(FitError, match="not positive"):
+        fit.post_amplifier(BAND, pole_zero(BAND, 9, [], [200e6]), 10e6, 2e9, dc_gain=0)
 
 
 def test_post_amplifier_refuses_a_flat_or_garbled_gain():
