@@ -6,7 +6,7 @@ shoal-receiver is an optical clock receiver IP for SKY130. It converts the curre
 Function
 --------
 
-An inverter TIA converts the photocurrent to a voltage against a dark replica of itself. A two-stage post-amplifier (pa1, pa2) amplifies the difference to pap and pan. Each stage takes its tail current from a constant-gm bias, a beta multiplier whose resistor is the same poly as the stage's loads, so that its gain is a ratio of resistors over process and temperature. pa2 runs about 1.2 mA a side into 480 Ohm loads, so the chain from the photodiode to the decision at pap - pan has 696 MHz or more at every corner, and the clock's edges are decided on a steep signal. A DC-restore loop (dcr) averages pap - pan, integrates it on a 20 pF MIM capacitor and drives an NMOS sink at the TIA input, which removes the average photocurrent. The decision threshold therefore sits at the middle of the optical swing at any power, and the offsets of the TIA, its replica and the post-amplifier lie inside the loop. A slew boost in dcr speeds acquisition after power-up and after a loss of light, and a floor holds the sink at its turn-on from the supply ramp. A differential-to-single-ended stage (d2s) drives the kit inverter sky130_fd_sc_hd__inv_4: a cascoded first stage that stays saturated over the whole swing, a second resistive stage, a mirror stage, and a last stage that is one finger of the kit inverter, so that each clk edge passes one rising and one falling transition and the inverter's rise-fall skew cancels.
+An inverter TIA converts the photocurrent to a voltage against a dark replica of itself. A two-stage post-amplifier (pa1, pa2) amplifies the difference to pap and pan. Each stage takes its tail current from a constant-gm bias, a beta multiplier whose resistor is the same poly as the stage's loads, so that its gain is a ratio of resistors over process and temperature. pa2 runs about 1.2 mA a side into 480 Ohm loads, so the chain from the photodiode to the decision at pap - pan has 696 MHz or more at every corner, and the clock's edges are decided on a steep signal. A DC-restore loop (dcr) averages pap - pan, integrates it on a 20 pF MIM capacitor and drives an NMOS sink at the TIA input, which removes the average photocurrent. The decision threshold therefore sits at the middle of the optical swing at any power, and the offsets of the TIA, its replica and the post-amplifier lie inside the loop. A slew boost in dcr speeds acquisition after power-up and after a loss of light, and a floor holds the sink at its turn-on from the supply ramp. A differential-to-single-ended stage (d2s) drives the kit inverter sky130_fd_sc_hd__inv_4: a cascoded first stage that stays saturated over the whole swing, a second resistive stage, both biased by a diode's gate-source voltage across a poly resistor so that their gains hold over the poly corners, a mirror stage, and a last stage that is one finger of the kit inverter, so that each clk edge passes one rising and one falling transition and the inverter's rise-fall skew cancels.
 
 ::
 
@@ -69,7 +69,7 @@ Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C), ff_
 Specification
 -------------
 
-Transistor figures come from ``signoff run signoff/shoal_rx.toml`` in ``make test`` at commit 04efc04. In that run tia_pair and pa1 are simulated from their extracted layouts (capacitance only), and pa2, dcr, d2s and the kit inverter from their schematics, so the source column says "extracted core". Model figures come from the model and jitter testbenches in the same run, which fit the Verilog-A model to block runs with the same extracted cells at each corner. Margin is the distance from the worst value to the nearer limit.
+Transistor figures come from ``signoff run signoff/shoal_rx.toml`` in ``make test`` at commit 70a3087. In that run tia_pair and pa1 are simulated from their extracted layouts (capacitance only), and pa2, dcr, d2s and the kit inverter from their schematics, so the source column says "extracted core". Model figures come from the model and jitter testbenches in the same run, which fit the Verilog-A model to block runs with the same extracted cells at each corner. Margin is the distance from the worst value to the nearer limit.
 
 .. list-table::
    :header-rows: 1
@@ -101,15 +101,15 @@ Transistor figures come from ``signoff run signoff/shoal_rx.toml`` in ``make tes
      - extracted core
    * - Duty, every cycle from 500 to 700 ns
      - 46 to 54%
-     - 50.14 to 50.50%
+     - 49.84 to 50.45%
      - ss_cold, 42.5 uA (high end)
-     - 3.50%
+     - 3.55%
      - extracted core
    * - Duty at tt
      - 46 to 54%
-     - 50.14 to 50.21%
+     - 50.03 to 50.10%
      - tt, 42.5 uA
-     - 3.79%
+     - 3.90%
      - extracted core
    * - Clock frequency
      - 249 to 251 MHz
@@ -131,15 +131,15 @@ Transistor figures come from ``signoff run signoff/shoal_rx.toml`` in ``make tes
      - extracted core
    * - Supply power at tt
      - 11 mW or less
-     - 8.71 mW
+     - 9.03 mW
      - tt, 42.5 uA
-     - 2.29 mW
+     - 1.97 mW
      - extracted core
    * - Residual offset, 3 sigma of 30 samples
      - -0.6 to 0.6 uA
-     - -0.442 to 0.482 uA
+     - -0.419 to 0.453 uA
      - ff_hot, 10.6 uA (high end)
-     - 0.118 uA
+     - 0.147 uA
      - extracted core
    * - Loop phase margin
      - 60 deg or more
@@ -161,30 +161,30 @@ Transistor figures come from ``signoff run signoff/shoal_rx.toml`` in ``make tes
      - extracted core
    * - Model TIA bandwidth against the extracted transistors
      - 10% or less
-     - 1.69%
+     - 1.68%
      - ff_hot, 10.6 uA
-     - 8.31%
+     - 8.32%
      - model, extracted core
    * - Model duty at 12.5, 25 and 50 uW, 10 dB, each power
      - 46 to 54%
-     - 50.03 to 50.22%
+     - 49.92 to 50.23%
      - ss_hot, 50 uW (high end)
-     - 3.78%
+     - 3.77%
      - model, extracted core
    * - Offset stretch, 3 sigma (gates nothing)
      - -0.3 to 0.3 uA
-     - 0.482 uA (missed)
+     - 0.453 uA (missed)
      - ff_hot, 10.6 uA
-     - -0.182 uA
+     - -0.153 uA
      - extracted core
    * - Duty stretch (gates nothing)
      - 48 to 52%
-     - 50.14 to 50.39%
+     - 49.84 to 50.41%
      - ss_hot, 10.6 uA (high end)
-     - 1.61%
+     - 1.59%
      - extracted core
 
-The stretch rows gate nothing. The offset stretch (0.3 uA at 3 sigma) is missed at ff_hot, 10.6 uA, with 0.482 uA (mean 0.059 uA, 3 sigma 0.423 uA): d2s's share is 0.353 uA at 3 sigma and the loop's 0.227 uA. d2s's share grew when its first stage was given a gain near 4 to stay saturated over the whole swing, and it is largest where Z is lowest.
+The stretch rows gate nothing. The offset stretch (0.3 uA at 3 sigma) is missed at ff_hot, 10.6 uA, with 0.453 uA (mean 0.039 uA, 3 sigma 0.414 uA): d2s's share is 0.339 uA at 3 sigma and the loop's 0.241 uA. d2s's first stage keeps a low gain so that it stays saturated over the whole swing, and d2s's share is largest where Z is lowest.
 
 Design's own rows
 -----------------
@@ -215,31 +215,31 @@ The same run judges the design's own rows below, which hold the decision path, t
      - extracted core
    * - Rising-edge jitter at 10.6 uA, seeded noise, 200 edges (tt and ss_hot; estimate from .noise)
      - 8.5 ps rms or less
-     - 7.08 ps
+     - 7.06 ps
      - ss_hot
-     - 1.42 ps
+     - 1.44 ps
      - extracted core
    * - Skew, pap - pan crossing to clk
      - -40 to 40 ps
-     - -9.9 ps
+     - -10.6 ps
      - ss_hot, 10.6 uA
-     - 30.1 ps
+     - 29.4 ps
      - extracted core
    * - Skew at 42.5 uA less skew at 10.6 uA
      - 10 ps or less
-     - 6.4 ps
+     - 7.2 ps
      - ss_hot
-     - 3.6 ps
+     - 2.8 ps
      - extracted core
    * - Duty, 30 mismatch samples, every cycle (ss_hot, ff_hot)
      - 46 to 54%
-     - 49.53 to 51.50%
-     - ss_hot, sample 4 (high end)
-     - 2.50%
+     - 49.12 to 51.35%
+     - ss_hot, sample 22 (high end)
+     - 2.65%
      - extracted core
    * - Duty, 30 mismatch samples, mean and 3 sigma of each sample's mean (ss_hot, ff_hot)
      - 46 to 54%
-     - 48.82 to 51.69%
+     - 48.84 to 51.69%
      - ss_hot (high end)
      - 2.31%
      - extracted core
@@ -269,26 +269,26 @@ The same run judges the design's own rows below, which hold the decision path, t
      - schematic; a DC figure
    * - Model output noise at pap - pan against .noise
      - 10% or less
-     - 2.4%
+     - 1.1%
      - ff_cold
-     - 7.6%
+     - 8.9%
      - model, extracted core
    * - Model bandwidth to pap - pan against the chain testbench
      - 10% or less
-     - 1.7%
-     - tt
-     - 8.3%
+     - 3.9%
+     - ff_cold
+     - 6.1%
      - model, extracted core
    * - Model jitter against the transistors under the same noise (tt)
      - 20% or less
-     - 8.0%
+     - 4.8%
      - tt
-     - 12.0%
+     - 15.2%
      - model, extracted core
 
-Three of the design's own rows are missed and stand in signoff/pending, each with its attempts in doc/attempts: Z's window (above), and pa1's and pa2's tail margins (0.011 V at ss_cold and 0.037 V at ff_hot against 0.05 V, in ``signoff run signoff/shoal_blocks.toml`` in the same ``make test``, every cell from its schematic). The crossings that CI does not run are in doc/crossings.rst, and the rows missed there are in signoff/pending too.
+Three of the design's own rows are missed and stand in signoff/pending, each with its attempts in doc/attempts: Z's window (above), and pa1's and pa2's tail margins (0.011 V at ss_cold and 0.037 V at ff_hot against 0.05 V, in ``signoff run signoff/shoal_blocks.toml`` in the same ``make test``, every cell from its schematic). The crossings that CI does not run are in doc/crossings.rst, from ``make crossings`` at commit 421d7ef. The specification's offset row is run there with its 30 samples and is met at every crossing (0.497 uA at 3 sigma at ss_hot_plow and 0.485 uA at ss_cold_plow the highest), and the rows missed there are in signoff/pending too.
 
-Power is limited at tt only; over the corners it runs from 5.8 mW (ss_cold) to 12.1 mW (ff_cold, 1.98 V), most of it in pa2's constant-gm bias, which gives the most current where the poly is lowest.
+Power is limited at tt only; over the corners it runs from 6.0 mW (ss_cold) to 12.6 mW (ff_cold, 1.98 V), most of it in pa2's constant-gm bias, which gives the most current where the poly is lowest.
 
 Decision path and jitter
 ------------------------
@@ -305,29 +305,29 @@ The chain testbench (benches/chain.sp) opens the loop at the sink and drives the
      - Skew, 17.35 / 69.55 uA pp (ps)
    * - tt
      - 14.63
-     - 904
-     - 1.28 / 0.35
-     - -6.0 / -4.1
+     - 901
+     - 1.27 / 0.34
+     - -2.0 / -0.9
    * - ss_hot
      - 16.50
      - 696
      - 1.65 / 0.45
-     - -9.9 / -3.6
+     - -10.6 / -3.4
    * - ss_cold
      - 15.73
-     - 734
-     - 1.56 / 0.44
-     - -6.3 / -4.1
+     - 733
+     - 1.56 / 0.45
+     - -6.6 / -4.8
    * - ff_cold
      - 12.06
-     - 1140
-     - 1.03 / 0.27
-     - -5.5 / -2.5
+     - 1133
+     - 1.03 / 0.29
+     - 6.1 / 6.7
    * - ff_hot
      - 11.28
-     - 969
+     - 967
      - 1.19 / 0.31
-     - -7.9 / -1.7
+     - -1.4 / 4.1
 
 Jitter comes from transistors: the jitter testbench runs the duty testbench's receiver at 10.6 uA and 10 dB with a seeded input noise current (seed 1) whose density follows the noise testbench's input-referred spectrum to 5 GHz, and reads the rms of the rising edges' deviation from a fitted 250 MHz grid over 200 edges after lock. ngspice's devices are silent in transient, so the figure is an estimate from .noise. The model runs under the same noise record beside it.
 
@@ -339,15 +339,15 @@ Jitter comes from transistors: the jitter testbench runs the duty testbench's re
      - Model (ps rms)
      - Model against transistors
    * - tt
-     - 5.41
-     - 5.85
-     - 8.0%
+     - 5.70
+     - 5.98
+     - 4.8%
    * - ss_hot
-     - 7.08
-     - 7.53
-     - 6.4%
+     - 7.06
+     - 7.54
+     - 6.8%
 
-Before the model's decision range (V_cmp) and last lag (tau_f) were fitted from d2s's block runs, they were fixed at 2 mV and 100 ps, and the model read 5.34 ps against 5.42 ps at tt (``signoff run`` at commit d4c1294, with d2s's cascodes at 0.15 um). Fitted, V_cmp is d2s's first stage's input range, near 120 mV, and the model's jitter reads 8% high. With that commit's fit at tt and the same noise record, V_cmp from 1 to 120 mV moved the model's jitter by up to 7% (5.31 to 5.74 ps), and tau_f halved or doubled by 4 to 5% (scratch runs of the model alone).
+Before the model's decision range (V_cmp) and last lag (tau_f) were fitted from d2s's block runs, they were fixed at 2 mV and 100 ps, and the model read 5.34 ps against 5.42 ps at tt (``signoff run`` at commit d4c1294, with d2s's cascodes at 0.15 um). Fitted, V_cmp is d2s's first stage's input range, 120 to 148 mV over the corners, and the model's jitter reads 4.8% high at tt. With that commit's fit at tt and the same noise record, V_cmp from 1 to 120 mV moved the model's jitter by up to 7% (5.31 to 5.74 ps), and tau_f halved or doubled by 4 to 5% (scratch runs of the model alone).
 
 The duty testbench also prints the sink's shortfall against the average photocurrent at 500 to 700 ns: 0.02 to 0.09 uA at 10.6 uA and 0.70 to 1.75 uA at 42.5 uA (ss_cold the largest), and the floor's leak into vctl, 20 to 27 nA, which the loop takes up as about 4 nA at the input.
 
@@ -356,27 +356,27 @@ Typical characteristics
 
 .. figure:: figures/tia_response.png
 
-   Transimpedance at the TIA output with the loop closed, 10.6 uA, at the five corners (extracted core, run of commit 04efc04).
+   Transimpedance at the TIA output with the loop closed, 10.6 uA, at the five corners (extracted core, run of commit 70a3087).
 
 .. figure:: figures/chain_response.png
 
-   Transimpedance from the photodiode to the decision (pap - pan) with the loop open, at the five corners (chain testbench; extracted core, run of commit 04efc04).
+   Transimpedance from the photodiode to the decision (pap - pan) with the loop open, at the five corners (chain testbench; extracted core, run of commit 70a3087).
 
 .. figure:: figures/startup.png
 
-   clk and pap - pan after the supply ramp at tt and ss_hot, 10.6 uA (extracted core, run of commit 04efc04).
+   clk and pap - pan after the supply ramp at tt and ss_hot, 10.6 uA (extracted core, run of commit 70a3087).
 
 .. figure:: figures/duty_power.png
 
-   Duty against optical power at 10 dB extinction. The bars are the transistor figures at 12.5 and 50 uW (extracted core, run of commit 04efc04), and the lines are the model over the sweep (doc/model_sweep.rst).
+   Duty against optical power at 10 dB extinction. The bars are the transistor figures at 12.5 and 50 uW (extracted core, run of commit 70a3087), and the lines are the model over the sweep (doc/model_sweep.rst).
 
 .. figure:: figures/offset.png
 
-   Residual input-referred offset with the loop closed, 30 mismatch samples at each corner and photocurrent (extracted core, run of commit 04efc04).
+   Residual input-referred offset with the loop closed, 30 mismatch samples at each corner and photocurrent (extracted core, run of commit 70a3087).
 
 .. figure:: figures/loop_gain.png
 
-   DC-restore loop gain, 10.6 uA, at the five corners (extracted core, run of commit 04efc04).
+   DC-restore loop gain, 10.6 uA, at the five corners (extracted core, run of commit 70a3087).
 
 Behavioural model
 -----------------
@@ -397,7 +397,7 @@ with a zero and up to three poles (a time constant of zero leaves its corner out
 
 The model testbench (signoff's model, a command, shoal/model_bench.py) runs block testbenches at each corner with tia_pair and pa1 extracted: the chain from the photodiode to pap - pan (AC and a DC sweep, loop open), dcr_open, dcr_offset, dcr_boost, dcr_floor, d2s_skew, d2s_offset with a wide sweep of d2s's first stage, the noise testbench extended to 6 GHz, tia_ac, and the integrator's capacitors from the netlist. It fits the model to them and never to the receiver's closed-loop figures: Z_0, f_n and Q from the TIA's response, the zero and poles from the chain over the TIA from 10 MHz to 2 GHz, G and V_lim from the DC sweep, V_cmp as the input range of d2s's first stage (the input at which its fitted tanh reaches tanh(1)), tau_f from clk's 90 to 10% fall in d2s_skew as one pole, and tau_a and tau_r from d2s_skew's delays. A seeded PWL noise current at 100 ps steps (seed 1), whose density follows the receiver's input-referred spectrum (.noise at pap - pan over the chain's gain, to 5 GHz), drives the model in every transient. The testbench then compares the model's TIA bandwidth with that of the receiver's tia_ac testbench at both photocurrents, its bandwidth to pap - pan with the chain testbench's, and its output noise at pap - pan with .noise, and runs it under light at 12.5, 25 and 50 uW with 10 dB extinction, judging the duty at each power. The jitter testbench (the same command with --jitter) runs the transistor receiver and the model under one seeded noise record.
 
-The fitted parameters, from the model testbench at each corner in ``make model-sweep`` at commit 1d9759d (the cells of commit 04efc04, tia_pair and pa1 extracted):
+The fitted parameters, from the model testbench at each corner in ``make model-sweep`` at commit 70a3087 (tia_pair and pa1 extracted):
 
 .. list-table::
    :header-rows: 1
@@ -415,7 +415,7 @@ The fitted parameters, from the model testbench at each corner in ``make model-s
      - 1.586
      - 1.554
    * - fn (GHz)
-     - 1.323
+     - 1.322
      - 0.960
      - 1.004
      - 1.747
@@ -439,29 +439,29 @@ The fitted parameters, from the model testbench at each corner in ``make model-s
      - 1.845
      - 1.676
    * - tau_z (ps)
-     - 3636
-     - 84
-     - 80
+     - 3490
+     - 73
+     - 58
      - 0
-     - 22
+     - 0
    * - tau_1 (ps)
-     - 3790
-     - 162
-     - 156
-     - 120
-     - 106
+     - 3633
+     - 216
+     - 213
+     - 140
+     - 151
    * - tau_2 (ps)
      - 113
-     - 162
-     - 156
-     - 44
-     - 106
+     - 109
+     - 90
+     - 34
+     - 42
    * - tau_3 (ps)
      - 113
      - 0
      - 0
-     - 44
-     - 0
+     - 34
+     - 42
    * - f_rc (MHz)
      - 49.7
      - 41.7
@@ -493,11 +493,11 @@ The fitted parameters, from the model testbench at each corner in ``make model-s
      - -0.145
      - -0.245
    * - V_os,d2s (mV)
-     - 0.133
+     - 0.061
      - 0.271
-     - 0.428
-     - -0.392
-     - 0.310
+     - 0.290
+     - -0.108
+     - 0.172
    * - C_int (pF)
      - 20.12
      - 22.52
@@ -523,23 +523,23 @@ The fitted parameters, from the model testbench at each corner in ``make model-s
      - 0.340
      - 0.264
    * - V_cmp (mV)
-     - 118.4
-     - 142.8
-     - 116.2
-     - 108.7
-     - 137.8
+     - 126.9
+     - 142.4
+     - 120.2
+     - 123.4
+     - 147.8
    * - tau_a (ps)
-     - 1240
-     - 1560
-     - 1448
-     - 1063
-     - 1298
+     - 1203
+     - 1559
+     - 1429
+     - 992
+     - 1246
    * - tau_r (ps)
-     - 46
+     - 53
      - 62
      - 63
-     - 35
-     - 46
+     - 53
+     - 56
    * - tau_f (ps)
      - 58
      - 84
@@ -559,37 +559,37 @@ The model testbench's figures at each corner in the same run:
      - Duty at 12.5, 25, 50 uW (%)
      - Jitter at 12.5, 25, 50 uW (ps rms, estimate)
    * - tt
-     - 1.36 / 0.63
-     - 888 / 904
-     - 0.75
-     - 50.06, 50.10, 50.12
-     - 6.0, 3.4, 2.3
+     - 1.36 / 0.62
+     - 886 / 901
+     - 0.64
+     - 50.02, 50.04, 50.06
+     - 6.2, 3.0, 1.8
    * - ss_hot
      - 1.61 / 1.14
-     - 698 / 696
-     - 2.15
-     - 50.14, 50.20, 50.22
-     - 7.8, 3.4, 2.2
+     - 674 / 696
+     - 0.48
+     - 50.14, 50.19, 50.23
+     - 7.9, 3.8, 1.3
    * - ss_cold
      - 1.49 / 0.88
-     - 737 / 734
-     - 2.15
-     - 50.07, 50.13, 50.22
-     - 6.2, 3.2, 1.9
+     - 710 / 733
+     - 0.41
+     - 50.09, 50.14, 50.22
+     - 6.3, 3.3, 1.1
    * - ff_cold
      - 1.33 / 0.33
-     - 1145 / 1140
-     - 2.38
-     - 50.13, 50.13, 50.18
-     - 5.4, 2.1, 1.6
+     - 1089 / 1133
+     - 1.06
+     - 49.92, 49.95, 49.98
+     - 5.7, 2.3, 0.7
    * - ff_hot
-     - 1.69 / 1.04
-     - 974 / 969
-     - 1.98
-     - 50.03, 50.11, 50.13
-     - 8.0, 3.5, 1.4
+     - 1.68 / 1.03
+     - 939 / 967
+     - 0.55
+     - 49.97, 50.03, 50.07
+     - 7.9, 3.8, 1.5
 
-The sweep of the model over optical power (12.5, 25 and 50 uW) and extinction (6, 10 and 14 dB) at the five corners, over 2.4 us records with duty and jitter read over the last 1.2 us (300 cycles), is in doc/model_sweep.rst. Over that grid, in ``make model-sweep`` at commit 1d9759d, the model's duty lies between 49.99% (ff_hot, 12.5 uW, 6 dB) and 50.24% (ss_cold, 50 uW, 14 dB), single cycles between 49.02 and 50.95%, and its rising-edge jitter between 0.8 ps (ff_cold, 50 uW, 14 dB) and 10.5 ps rms (ff_hot, 12.5 uW, 6 dB). ngspice's devices are silent in transient, so these jitter figures are estimates from .noise through the model.
+The sweep of the model over optical power (12.5, 25 and 50 uW) and extinction (6, 10 and 14 dB) at the five corners, over 2.4 us records with duty and jitter read over the last 1.2 us (300 cycles), is in doc/model_sweep.rst. Over that grid, in ``make model-sweep`` at commit 70a3087, the model's duty lies between 49.92% (ff_cold, 50 uW, 6 dB) and 50.23% (ss_cold, 50 uW, 14 dB), single cycles between 48.98 and 50.98%, and its rising-edge jitter between 0.6 ps (ff_cold, 50 uW, 10 dB) and 10.4 ps rms (ff_hot, 12.5 uW, 6 dB). ngspice's devices are silent in transient, so these jitter figures are estimates from .noise through the model.
 
 Layout
 ------
@@ -627,10 +627,10 @@ Four deliberate faults, each a patch in tests/faults that ``signoff run`` applie
      - Caught by
    * - ota_inputs_swapped
      - The dcr OTA's input pair wired to the wrong averaged inputs.
-     - loop_pm (the loop testbench reads -98 to -107 deg)
+     - loop_pm (the loop testbench reads -97 to -103 deg at commit 70a3087)
    * - ota_mirror_ratio
      - The dcr OTA's output mirror device drawn at w=14 against its diode's w=7.
-     - model_duty, through the OTA offset that the fit reads from dcr_offset. The model testbench on the patched cells at the five corners, every cell from its schematic (scratch runs at commit 1d9759d), read OTA offsets of 15.9 to 23.4 mV and duty at 12.5 uW of 52.7 to 55.3%, past 54% at ss_hot (54.48%) and ff_hot (55.30%). The faster decision leaves the fault less duty to move than before (62.3% at tt at commit bafe32f), so it is caught with less margin.
+     - model_duty, through the OTA offset that the fit reads from dcr_offset. In the faults check of ``signoff run`` at commit 70a3087 the patched copy's model reads duty of 50.42 to 54.95% over the five corners and three powers, past 54% at two points (54.95% at ff_hot). The fast decision leaves the fault little duty to move, so it is caught with a small margin.
    * - tia_finger_contact
      - A missing poly contact that leaves one TIA inverter finger's gate open.
      - LVS of tia_pair

@@ -272,3 +272,21 @@ Before the decision path was changed, the changed plan (its budget rows, the mod
      - shoal_rx row chain_bandwidth at ss_hot.
 
 The review of the drawn core also recorded what held: the boost is off at lock, the kick releases by 50 to 75 ns, vctl has no second equilibrium, the drawn cells' parasitics cost little duty, and Magic's antenna check found nothing on the drawn core.
+
+Found at the crossings
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - X1
+     - Offset 0.754 uA at 3 sigma at ss_cold_plow, because d2s's gains fell with the low poly.
+     - blocks the specification at a crossing
+     - d2s's first two stages take vgs over a poly resistor.
+     - crossings_rx row offset_crossings (0.485 uA).

@@ -303,3 +303,17 @@ Testbench races
 ---------------
 
 The clear checker first polled in 10 ps steps and blamed a clk edge 1 to 3 ps after sig for clk_ok's fall; it now notes the edge count at the moment clk_ok falls. Checks at +1 ps raced stimulus placed at +1 ps, so stimulus near an edge moves by 2 and 5 ps. Icarus's $isunknown read 1 for a concatenation of known zeros, so a reduction XOR compared with x takes its place. Yosys rejects an initial assert, so the check of N is a generate-if that Yosys and Icarus both read.
+
+The entries below were met when the offset testbench was first run at the crossings and d2s was mended. Their figures come from `signoff sim` runs of the offset testbench (tia_pair and pa1 extracted), of d2s_offset and of scratch copies of d2s_offset that print d2s's internal nodes, at the corner named, unless an entry names another run.
+
+Offset at the low poly crossing
+-------------------------------
+
+At ss_cold_plow the residual offset read 0.754 uA at 3 sigma at 10.6 uA and 0.727 uA at 42.5 uA, against 0.6 uA, while ss_cold, which differs only in its passives, held. The specification's offset row names the five sign-off corners, so `make crossings` had never run it. d2s's share was 0.186 uA fixed and 0.156 uA sigma there. Its first two stages drew currents copied from ib into res_high_po loads, so with low poly their gains fell to 3.7 and 3.4 (5.0 and 4.4 at ss_cold). The second stage's outputs then sat higher, and the mirror stage's pair, whose drain sits a PMOS diode's 1.14 V under vdd at the cold slow corners, left saturation (vds - vdsat of -0.065 V). That halved the gain from the mirror stage's input to b, whose copies set most of d2s's offset. d2s_offset read 1.70 mV fixed and 1.76 mV sigma, against 0.44 and 0.94 mV at ss_cold.
+
+The two stages now copy a current of vgs over a poly resistor, taken from ib through two stacked diodes and a follower. Their load drops then follow the poly, and a threshold as their headroom does, and were set to the values they had at ss_hot, where that headroom is least. At ss_cold_plow the gains are 4.8 and 4.2, the mirror stage's pair keeps 0.001 V over vdsat, d2s_offset reads -0.40 mV fixed and 1.10 mV sigma, and the offset is 0.485 uA at 3 sigma, with d2s's share 0.050 uA fixed and 0.104 uA sigma (`make crossings` at commit 421d7ef). The pair still has no margin at the cold slow corners. Mirror stage PMOS 24 um wide in place of 14 gave it 0.03 to 0.05 V more and took the fixed offset at ss_cold_plow from 1.70 to 0.92 mV on its own, but moved d2s's skew by about 20 ps, and was not kept.
+
+Post-amplifier fit with a free gain
+-----------------------------------
+
+With d2s's new bias the chain's bandwidth at ff_hot moved by 0.2% (968.9 to 966.9 MHz), and the model's fit of the post-amplifier's shape, whose gain was free, took a pole-zero pair at 2.4 and 3.9 MHz below its 10 MHz to 2 GHz band, with a gain of 11.6 where the DC sweep gives 7.26. The model applies the DC sweep's gain, so its band sat 0.61 times too low, and model_noise read 37.6% at ff_hot against 10% (``signoff run`` in ``make test`` at commit 421d7ef). The shape is now fitted with its gain held at the DC sweep's (tests/cases/chain_ac_ff_hot.csv keeps that response), and model_noise reads 0.4 to 1.1% at the five corners.

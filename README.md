@@ -2,7 +2,7 @@
 
 shoal-receiver is an optical clock receiver IP in SKY130. It turns the current of an on-chip photodiode into a 250 MHz CMOS clock whose duty cycle holds at 50% across corners, mismatch and a fourfold range of optical power (12.5 to 50 uW, 10.6 to 42.5 uA average at 0.85 A/W). It runs from 1.62 to 1.98 V over 0 to 100 C.
 
-An inverter TIA converts the photocurrent to a voltage against an identical dark replica. A two-stage post-amplifier on constant-gm biases amplifies the difference into d2s's input fast enough that the clock is decided on a steep edge (696 MHz or more from the photodiode to the decision, at every corner), and a DC-restore loop integrates the post-amplifier's output on a MIM capacitor and drives an NMOS sink at the TIA input that removes the average photocurrent. The decision threshold therefore sits at the middle of the optical swing at any power, and the offsets of the TIA, the replica and the post-amplifier lie inside the loop. A differential-to-single-ended stage (d2s), whose cascoded first stage stays saturated over the whole swing, drives the kit inverter sky130_fd_sc_hd__inv_4, and its last stage cancels that inverter's rise-fall skew.
+An inverter TIA converts the photocurrent to a voltage against an identical dark replica. A two-stage post-amplifier on constant-gm biases amplifies the difference into d2s's input fast enough that the clock is decided on a steep edge (696 MHz or more from the photodiode to the decision, at every corner), and a DC-restore loop integrates the post-amplifier's output on a MIM capacitor and drives an NMOS sink at the TIA input that removes the average photocurrent. The decision threshold therefore sits at the middle of the optical swing at any power, and the offsets of the TIA, the replica and the post-amplifier lie inside the loop. A differential-to-single-ended stage (d2s), whose cascoded first stage stays saturated over the whole swing and whose first two stages take a bias that follows their poly loads, drives the kit inverter sky130_fd_sc_hd__inv_4, and its last stage cancels that inverter's rise-fall skew.
 
 ```
             +---------------------------- dcr ---------------------------+
@@ -15,39 +15,39 @@ An inverter TIA converts the photocurrent to a voltage against an identical dark
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/shoal_rx.toml`, in `make test` at commit 04efc04, over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) at 10.6 and 42.5 uA. In that run tia_pair and pa1 are simulated from their extracted layouts (capacitance only), and pa2, dcr, d2s and the kit inverter from their schematics. signoff prints "met on the schematic" for every row while any cell of its testbench is a schematic, so its own tables do not say this. Offset is over 30 fixed-seed mismatch samples at every corner, and the mismatch rows over 30 samples at ss_hot and ff_hot, 10.6 uA.
+The figures below come from one run of `signoff run signoff/shoal_rx.toml`, in `make test` at commit 70a3087, over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) at 10.6 and 42.5 uA. In that run tia_pair and pa1 are simulated from their extracted layouts (capacitance only), and pa2, dcr, d2s and the kit inverter from their schematics. signoff prints "met on the schematic" for every row while any cell of its testbench is a schematic, so its own tables do not say this. Offset is over 30 fixed-seed mismatch samples at every corner, and the mismatch rows over 30 samples at ss_hot and ff_hot, 10.6 uA.
 
 | Figure | Specification | At tt | Worst over corners | Cells extracted |
 |---|---|---|---|---|
 | Transimpedance | 58 dBOhm or more | 65.3 dBOhm | 63.8 dBOhm (ff_hot) | tia_pair, pa1 |
 | TIA bandwidth | 400 MHz or more | 1484 MHz | 1067 MHz (ss_hot) | tia_pair, pa1 |
 | TIA peaking | 1 dB or less | 0.39 dB | 0.39 dB (ss_cold) | tia_pair, pa1 |
-| Duty, 500 to 700 ns | 46 to 54% | 50.14 to 50.21% | 50.50% (ss_cold, 42.5 uA) | tia_pair, pa1 |
-| Duty, 30 mismatch samples, worst cycle | 46 to 54% | | 49.53 to 51.50% (ss_hot) | tia_pair, pa1 |
-| Duty, 30 mismatch samples, mean and 3 sigma | 46 to 54% (own row) | | 48.82 to 51.69% (ff_hot, ss_hot) | tia_pair, pa1 |
+| Duty, 500 to 700 ns | 46 to 54% | 50.03 to 50.10% | 50.45% (ss_cold, 42.5 uA) | tia_pair, pa1 |
+| Duty, 30 mismatch samples, worst cycle | 46 to 54% | | 49.12% (ff_hot) to 51.35% (ss_hot) | tia_pair, pa1 |
+| Duty, 30 mismatch samples, mean and 3 sigma | 46 to 54% (own row) | | 48.84 to 51.69% (ff_hot, ss_hot) | tia_pair, pa1 |
 | Clock frequency | 249 to 251 MHz | 250.0 MHz | 250.0 MHz | tia_pair, pa1 |
-| Start-up (settled duty) | 500 ns or less (design target 400) | 189 ns | 274 ns (ss_hot, 10.6 uA) | tia_pair, pa1 |
+| Start-up (settled duty) | 500 ns or less (design target 400) | 185 ns | 274 ns (ss_hot, 10.6 uA) | tia_pair, pa1 |
 | Start-up, 30 mismatch samples | 500 ns or less | | 310 ns (ss_hot) | tia_pair, pa1 |
-| Residual offset, 3 sigma | 0.6 uA or less | 0.30 uA | 0.48 uA (ff_hot) | tia_pair, pa1 |
+| Residual offset, 3 sigma | 0.6 uA or less | 0.31 uA | 0.45 uA (ff_hot) | tia_pair, pa1 |
 | Loop phase margin | 60 deg or more | 78.2 deg | 77.5 deg (ff_cold) | tia_pair, pa1 |
 | Loop unity gain | 2 to 6 MHz | 3.16 to 4.32 MHz | 2.30 to 5.21 MHz | tia_pair, pa1 |
 | Input-referred noise (ss_hot) | 0.4 uA rms or less | | 0.195 uA | tia_pair, pa1 |
-| Supply power (tt) | 11 mW or less | 8.71 mW | | tia_pair, pa1 |
-| Bandwidth to the decision (pap - pan), loop open | 550 MHz or more (own row) | 904 MHz | 696 MHz (ss_hot) | tia_pair, pa1 |
-| Duty moved per uA of input offset | 2.5% or less (own row) | 1.28% | 1.65% (ss_hot, 10.6 uA) | tia_pair, pa1 |
-| Rising-edge jitter, 10.6 uA, seeded noise (estimate from .noise) | 8.5 ps or less at tt and ss_hot (own row) | 5.41 ps | 7.08 ps (ss_hot) | tia_pair, pa1 |
-| Skew, pap - pan crossing to clk | 40 ps or less (own row) | -6.0 to -4.1 ps | -9.9 ps (ss_hot) | tia_pair, pa1 |
-| Skew, 42.5 uA less 10.6 uA | 10 ps or less (own row) | 1.9 ps | 6.4 ps (ss_hot) | tia_pair, pa1 |
+| Supply power (tt) | 11 mW or less | 9.03 mW | | tia_pair, pa1 |
+| Bandwidth to the decision (pap - pan), loop open | 550 MHz or more (own row) | 901 MHz | 696 MHz (ss_hot) | tia_pair, pa1 |
+| Duty moved per uA of input offset | 2.5% or less (own row) | 1.27% | 1.65% (ss_hot, 10.6 uA) | tia_pair, pa1 |
+| Rising-edge jitter, 10.6 uA, seeded noise (estimate from .noise) | 8.5 ps or less at tt and ss_hot (own row) | 5.70 ps | 7.06 ps (ss_hot) | tia_pair, pa1 |
+| Skew, pap - pan crossing to clk | 40 ps or less (own row) | -2.0 to -0.9 ps | -10.6 ps (ss_hot) | tia_pair, pa1 |
+| Skew, 42.5 uA less 10.6 uA | 10 ps or less (own row) | 1.0 ps | 7.2 ps (ss_hot) | tia_pair, pa1 |
 | Z to pap - pan within 1.3 times | 13.2 to 17.1 kOhm (own row) | 14.6 kOhm | 11.3 kOhm (ff_hot), missed; 1.46 times | none (signoff/shoal_blocks.toml, pa_linearity; a DC figure, which capacitance leaves alone) |
-| Model bandwidth error | 10% or less | 1.36% | 1.69% (ff_hot, 10.6 uA) | model, fitted to block runs with tia_pair and pa1 extracted |
-| Model duty, 12.5 to 50 uW, each power | 46 to 54% | 50.06 to 50.12% | 50.22% (ss_hot, 50 uW) | model, as above |
-| Model output noise at pap - pan against .noise | 10% or less (own row) | 0.7% | 2.4% (ff_cold) | model, as above |
-| Model bandwidth to pap - pan against the chain testbench | 10% or less (own row) | 1.7% | 1.7% (tt) | model, as above |
-| Model jitter against the transistors, same seeded noise | 20% or less at tt (own row) | 8.0% (5.85 against 5.41 ps) | 6.4% at ss_hot (7.53 against 7.08 ps) | model, as above |
+| Model bandwidth error | 10% or less | 1.36% | 1.68% (ff_hot, 10.6 uA) | model, fitted to block runs with tia_pair and pa1 extracted |
+| Model duty, 12.5 to 50 uW, each power | 46 to 54% | 50.02 to 50.06% | 50.23% (ss_hot, 50 uW) | model, as above |
+| Model output noise at pap - pan against .noise | 10% or less (own row) | 0.6% | 1.1% (ff_cold) | model, as above |
+| Model bandwidth to pap - pan against the chain testbench | 10% or less (own row) | 1.7% | 3.9% (ff_cold) | model, as above |
+| Model jitter against the transistors, same seeded noise | 20% or less at tt (own row) | 4.8% (5.98 against 5.70 ps) | 6.8% at ss_hot (7.54 against 7.06 ps) | model, as above |
 
-The decision is made on a fast signal: from the photodiode to pap - pan the receiver has 696 to 1140 MHz over the corners with the loop open (the chain testbench, benches/chain.sp), against 96 MHz before this design. Duty therefore moves 1.65% per uA of input offset or less, and the rising-edge jitter at 10.6 uA under seeded input noise that follows the noise testbench's input-referred spectrum is 5.41 ps at tt and 7.08 ps at ss_hot. ngspice's devices are silent in transient, so every jitter figure is an estimate from .noise. The model, under the same seeded noise, gives 5.85 ps at tt and 7.53 ps at ss_hot.
+The decision is made on a fast signal: from the photodiode to pap - pan the receiver has 696 to 1133 MHz over the corners with the loop open (the chain testbench, benches/chain.sp), against 96 MHz before this design. Duty therefore moves 1.65% per uA of input offset or less, and the rising-edge jitter at 10.6 uA under seeded input noise that follows the noise testbench's input-referred spectrum is 5.70 ps at tt and 7.06 ps at ss_hot. ngspice's devices are silent in transient, so every jitter figure is an estimate from .noise. The model, under the same seeded noise, gives 5.98 ps at tt and 7.54 ps at ss_hot.
 
-Three rows of the design's own are missed in that run and stand in signoff/pending, with what was tried in doc/attempts. Z from the photodiode to pap - pan spans 1.46 times over the corners against 1.3 times, because the TIA's own Z spans 1.34 times with its feedback resistor. pa1's tails keep 0.011 V over vdsat at ss_cold and pa2's 0.037 V at ff_hot, against 50 mV (signoff/shoal_blocks.toml, pa_linearity testbench, every cell from its schematic, in the same `make test` run): pa1's tail sits at the TIA's trip point less its pair's gate-source voltage, and a pa2 pair wide enough loads pa1 under its own bandwidth row. The offset stretch row (0.3 uA, gates nothing) is missed at ff_hot with 0.482 uA (0.343 uA before this design): d2s's share is 0.353 uA at 3 sigma there and the loop's 0.227 uA. d2s's first stage now has a gain near 4 rather than 8.5, so that it stays saturated over the whole swing, and its second stage's offset counts for more at its input. The post-amplifier's linearity row is met at every corner (0.807 at ss_cold). The runs at the crossings that the five corners leave out (ff at 1.98 V and 100 C, and the transistors against the opposite passives) are in doc/crossings.rst, made once by `make -j4 crossings` at commit 1d9759d (about 28 minutes on 8 cores, beside another run). Every row of the specification is met there, except that the power row, which the specification sets at tt alone, reads 12.1 mW at ff_cold and 13.8 mW at ff_hot_hv against its 11 mW. Of the design's own rows, the post-amplifier's linearity and dcr's footroom are now met at every crossing; missed are Z's window (9.9 to 18.4 kOhm), pa1's tail margin at ss_cold_plow and ss_hot_plow (0.003 and 0.010 V), pa2's at ss_hot_plow (its tails 0.019 V into triode), and the skew spread at ss_hot_plow (16.4 ps against 10). signoff/pending lists each.
+Three rows of the design's own are missed in that run and stand in signoff/pending, with what was tried in doc/attempts. Z from the photodiode to pap - pan spans 1.46 times over the corners against 1.3 times, because the TIA's own Z spans 1.34 times with its feedback resistor. pa1's tails keep 0.011 V over vdsat at ss_cold and pa2's 0.037 V at ff_hot, against 50 mV (signoff/shoal_blocks.toml, pa_linearity testbench, every cell from its schematic, in the same `make test` run): pa1's tail sits at the TIA's trip point less its pair's gate-source voltage, and a pa2 pair wide enough loads pa1 under its own bandwidth row. The offset stretch row (0.3 uA, gates nothing) is missed at ff_hot with 0.453 uA: d2s's share is 0.339 uA at 3 sigma there and the loop's 0.241 uA. d2s's first stage keeps a low gain so that it stays saturated over the whole swing, and the offset of its later stages then counts for more at its input where Z is lowest. The post-amplifier's linearity row is met at every corner (0.807 at ss_cold). The runs at the crossings that the five corners leave out (ff at 1.98 V and 100 C, and the transistors against the opposite passives) are in doc/crossings.rst, made once by `make -j4 crossings` at commit 421d7ef (about 20 minutes on 8 cores). Every row of the specification is met there, except that the power row, which the specification sets at tt alone, reads 12.6 mW at ff_cold and 14.2 mW at ff_hot_hv against its 11 mW. The offset row, run there with its 30 samples, reads 0.497 uA at 3 sigma at ss_hot_plow and 0.485 uA at ss_cold_plow, the highest of the crossings. Of the design's own rows, the post-amplifier's linearity and dcr's footroom are now met at every crossing; missed are Z's window (9.9 to 18.4 kOhm), pa1's tail margin at ss_cold_plow and ss_hot_plow (0.003 and 0.010 V), pa2's at ss_hot_plow (its tails 0.019 V into triode), and the skew spread at ss_hot_plow (14.7 ps against 10). signoff/pending lists each.
 
 The drawn cells, from layout/draw.py (doc/figures/tia_pair.png and pa1.png), judged by `signoff run` of signoff/tia_pair.toml and signoff/pa1.toml (DRC with KLayout and Magic, LVS with Netgen, one row each on the extracted cell). pa1 was redrawn for its new schematic; its run is at commit a0319b1, and tia_pair's at commit 909d703 (tia_pair has not changed since):
 
@@ -56,7 +56,7 @@ The drawn cells, from layout/draw.py (doc/figures/tia_pair.png and pa1.png), jud
 | tia_pair | 662.3 um2 | bandwidth 900 MHz or more: 1265 MHz at ss_hot (worst), 1753 MHz at tt against 1904 MHz on the schematic |
 | pa1 | 1202.6 um2 | bandwidth 1200 MHz or more, loaded by pa2: 1328.7 MHz at ss_hot (worst) against 1439.3 MHz on the schematic, 1557 MHz at tt |
 
-The model rows come from the model and jitter testbenches in the same run. The model testbench runs block testbenches at the corner (tia_pair and pa1 extracted), fits the Verilog-A model (model/shoal_rx.va) to them, and compares the model's TIA bandwidth, its bandwidth to pap - pan and its output noise with the transistors', and its duty at each optical power with the limits; the jitter testbench then runs the transistor receiver and the model under the same seeded noise. `make model-sweep` at commit 1d9759d runs the fitted model over optical power and extinction for duty and jitter (doc/model_sweep.rst).
+The model rows come from the model and jitter testbenches in the same run. The model testbench runs block testbenches at the corner (tia_pair and pa1 extracted), fits the Verilog-A model (model/shoal_rx.va) to them, and compares the model's TIA bandwidth, its bandwidth to pap - pan and its output noise with the transistors', and its duty at each optical power with the limits; the jitter testbench then runs the transistor receiver and the model under the same seeded noise. `make model-sweep` at commit 70a3087 runs the fitted model over optical power and extinction for duty and jitter (doc/model_sweep.rst).
 
 The qualifying logic of the modes, rtl/qualify.sv, is built on its own and not yet part of shoal_rx. It counts whole clk cycles while sig is high and raises clk_ok after N of them (64 for now), clears at once when sig falls or pd rises, and passes clk to clk_q through the kit's clock-gating cell sky130_fd_sc_hd__dlclkp. Run with `signoff sim` from the files of the commit that adds it, its own testbench (benches/qualify_tb.sv, Icarus) reports no failure, and one routed run of its OpenROAD flow (flow/qualify) at 250 MHz with the slow and fast Liberty gives 0.304 ns of setup slack and 0.039 ns of hold slack, with no DRC or antenna violation, in 70 cells.
 
@@ -73,7 +73,7 @@ make receiver
 make test
 ```
 
-`make test` draws the layouts into build/gds (`make layout`), compiles the model (`make model`), runs pytest and then `signoff run` on each configuration in signoff/. CI runs .ci/run, which installs the system packages first, then runs `make receiver` from the fresh clone, and then calls `make test`. `make sizing` prints the TIA design point. `make qualify-bench` runs the qualifying logic's testbench, and `make qualify-netlist` runs its flow and writes its gates as a SPICE subcircuit into build/logic. `make -j4 crossings` runs the crossings outside CI (about 25 minutes on 8 cores) and rewrites doc/crossings.rst. `make model-sweep` runs the model's sweep outside CI (about 15 minutes on 8 cores) and rewrites doc/model_sweep.rst and doc/model_sweep.csv, and `make figures` draws the datasheet's plots from a run of signoff/shoal_rx.toml (MODEL_SWEEP=doc/model_sweep.csv adds the model's curve).
+`make test` draws the layouts into build/gds (`make layout`), compiles the model (`make model`), runs pytest and then `signoff run` on each configuration in signoff/. CI runs .ci/run, which installs the system packages first, then runs `make receiver` from the fresh clone, and then calls `make test`. `make sizing` prints the TIA design point. `make qualify-bench` runs the qualifying logic's testbench, and `make qualify-netlist` runs its flow and writes its gates as a SPICE subcircuit into build/logic. `make -j4 crossings` runs the crossings outside CI (about 20 minutes on 8 cores) and rewrites doc/crossings.rst. `make model-sweep` runs the model's sweep outside CI (about 15 minutes on 8 cores) and rewrites doc/model_sweep.rst and doc/model_sweep.csv, and `make figures` draws the datasheet's plots from a run of signoff/shoal_rx.toml (MODEL_SWEEP=doc/model_sweep.csv adds the model's curve).
 
 ## Tools
 
