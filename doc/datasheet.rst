@@ -123,7 +123,7 @@ Transistor figures come from ``signoff run signoff/shoal_rx.toml`` in ``make tes
      - tt
      - 1.0 MHz
      - extracted core
-   * - Start-up, duty settled after the supply ramp
+   * - Start-up, duty settled, with the bias currents on from the start of a 20 ns supply ramp, time from the ramp's start
      - 500 ns or less
      - 274 ns
      - ss_hot, 10.6 uA
@@ -207,7 +207,7 @@ The same run judges the design's own rows below, which hold the decision path, t
      - ss_hot
      - 146 MHz
      - extracted core
-   * - Duty moved per uA of input offset
+   * - Crossings of pap - pan moved per uA of input offset, as duty (d2s's own response, left out, moves clk's duty further)
      - 2.5% or less
      - 1.65%
      - ss_hot, 10.6 uA
@@ -243,13 +243,13 @@ The same run judges the design's own rows below, which hold the decision path, t
      - ss_hot (high end)
      - 2.31%
      - extracted core
-   * - Start-up, design target
+   * - Start-up, design target (the same ramp and bias currents)
      - 400 ns or less
      - 274 ns
      - ss_hot, 10.6 uA
      - 126 ns
      - extracted core
-   * - Start-up, 30 mismatch samples (ss_hot, ff_hot)
+   * - Start-up, 30 mismatch samples (ss_hot, ff_hot; the same ramp and bias currents)
      - 500 ns or less
      - 310 ns
      - ss_hot, sample 22
@@ -293,7 +293,7 @@ Power is limited at tt only; over the corners it runs from 6.0 mW (ss_cold) to 1
 Decision path and jitter
 ------------------------
 
-The chain testbench (benches/chain.sp) opens the loop at the sink and drives the receiver from the photodiode. Its AC run gives the DC transimpedance to pap - pan and the -3 dB bandwidth under it, and two 64 ns transients at 17.35 and 69.55 uA peak to peak give the duty moved per uA of offset (from how long pap - pan stays above and below a level shifted by Z times 0.1 uA) and the delays from the pap - pan crossings to clk's edges.
+The chain testbench (benches/chain.sp) opens the loop at the sink and drives the receiver from the photodiode. Its AC run gives the DC transimpedance to pap - pan and the -3 dB bandwidth under it, and two 64 ns transients at 17.35 and 69.55 uA peak to peak give how far the crossings of pap - pan move per uA of offset, as a share of the period (from how long pap - pan stays above and below a level shifted by Z times 0.1 uA), and the delays from the pap - pan crossings to clk's edges. The first figure measures pap - pan alone, and d2s's own response, which it leaves out, moves clk's duty further.
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +301,7 @@ The chain testbench (benches/chain.sp) opens the loop at the sink and drives the
    * - Corner
      - Z (kOhm)
      - Bandwidth (MHz)
-     - Duty per uA, 17.35 / 69.55 uA pp (%)
+     - pap - pan crossings moved per uA, 17.35 / 69.55 uA pp (% of duty)
      - Skew, 17.35 / 69.55 uA pp (ps)
    * - tt
      - 14.63
@@ -364,7 +364,7 @@ Typical characteristics
 
 .. figure:: figures/startup.png
 
-   clk and pap - pan after the supply ramp at tt and ss_hot, 10.6 uA (extracted core, run of commit 70a3087).
+   clk and pap - pan after the supply ramp at tt and ss_hot, 10.6 uA, with the bias currents on from the start of the 20 ns ramp (extracted core, run of commit 70a3087).
 
 .. figure:: figures/duty_power.png
 

@@ -26,15 +26,15 @@ The figures below come from one run of `signoff run signoff/shoal_rx.toml`, in `
 | Duty, 30 mismatch samples, worst cycle | 46 to 54% | | 49.12% (ff_hot) to 51.35% (ss_hot) | tia_pair, pa1 |
 | Duty, 30 mismatch samples, mean and 3 sigma | 46 to 54% (own row) | | 48.84 to 51.69% (ff_hot, ss_hot) | tia_pair, pa1 |
 | Clock frequency | 249 to 251 MHz | 250.0 MHz | 250.0 MHz | tia_pair, pa1 |
-| Start-up (settled duty) | 500 ns or less (design target 400) | 185 ns | 274 ns (ss_hot, 10.6 uA) | tia_pair, pa1 |
-| Start-up, 30 mismatch samples | 500 ns or less | | 310 ns (ss_hot) | tia_pair, pa1 |
+| Start-up (settled duty), bias currents on from the start of a 20 ns supply ramp, time from the ramp's start | 500 ns or less (design target 400) | 185 ns | 274 ns (ss_hot, 10.6 uA) | tia_pair, pa1 |
+| Start-up, 30 mismatch samples, the same ramp and bias currents | 500 ns or less | | 310 ns (ss_hot) | tia_pair, pa1 |
 | Residual offset, 3 sigma | 0.6 uA or less | 0.31 uA | 0.45 uA (ff_hot) | tia_pair, pa1 |
 | Loop phase margin | 60 deg or more | 78.2 deg | 77.5 deg (ff_cold) | tia_pair, pa1 |
 | Loop unity gain | 2 to 6 MHz | 3.16 to 4.32 MHz | 2.30 to 5.21 MHz | tia_pair, pa1 |
 | Input-referred noise (ss_hot) | 0.4 uA rms or less | | 0.195 uA | tia_pair, pa1 |
 | Supply power (tt) | 11 mW or less | 9.03 mW | | tia_pair, pa1 |
 | Bandwidth to the decision (pap - pan), loop open | 550 MHz or more (own row) | 901 MHz | 696 MHz (ss_hot) | tia_pair, pa1 |
-| Duty moved per uA of input offset | 2.5% or less (own row) | 1.27% | 1.65% (ss_hot, 10.6 uA) | tia_pair, pa1 |
+| Crossings of pap - pan moved per uA of input offset, as duty (d2s's own response, left out, moves clk's duty further) | 2.5% or less (own row) | 1.27% | 1.65% (ss_hot, 10.6 uA) | tia_pair, pa1 |
 | Rising-edge jitter, 10.6 uA, seeded noise (estimate from .noise) | 8.5 ps or less at tt and ss_hot (own row) | 5.70 ps | 7.06 ps (ss_hot) | tia_pair, pa1 |
 | Skew, pap - pan crossing to clk | 40 ps or less (own row) | -2.0 to -0.9 ps | -10.6 ps (ss_hot) | tia_pair, pa1 |
 | Skew, 42.5 uA less 10.6 uA | 10 ps or less (own row) | 1.0 ps | 7.2 ps (ss_hot) | tia_pair, pa1 |
@@ -45,7 +45,7 @@ The figures below come from one run of `signoff run signoff/shoal_rx.toml`, in `
 | Model bandwidth to pap - pan against the chain testbench | 10% or less (own row) | 1.7% | 3.9% (ff_cold) | model, as above |
 | Model jitter against the transistors, same seeded noise | 20% or less at tt (own row) | 4.8% (5.98 against 5.70 ps) | 6.8% at ss_hot (7.54 against 7.06 ps) | model, as above |
 
-The decision is made on a fast signal: from the photodiode to pap - pan the receiver has 696 to 1133 MHz over the corners with the loop open (the chain testbench, benches/chain.sp), against 96 MHz before this design. Duty therefore moves 1.65% per uA of input offset or less, and the rising-edge jitter at 10.6 uA under seeded input noise that follows the noise testbench's input-referred spectrum is 5.70 ps at tt and 7.06 ps at ss_hot. ngspice's devices are silent in transient, so every jitter figure is an estimate from .noise. The model, under the same seeded noise, gives 5.98 ps at tt and 7.54 ps at ss_hot.
+The decision is made on a fast signal: from the photodiode to pap - pan the receiver has 696 to 1133 MHz over the corners with the loop open (the chain testbench, benches/chain.sp), against 96 MHz before this design. The crossings of pap - pan therefore move by 1.65% of duty per uA of input offset or less. That figure measures pap - pan alone, and d2s's own response, which it leaves out, moves clk's duty further. The rising-edge jitter at 10.6 uA under seeded input noise that follows the noise testbench's input-referred spectrum is 5.70 ps at tt and 7.06 ps at ss_hot. ngspice's devices are silent in transient, so every jitter figure is an estimate from .noise. The model, under the same seeded noise, gives 5.98 ps at tt and 7.54 ps at ss_hot.
 
 Three rows of the design's own are missed in that run and stand in signoff/pending, with what was tried in doc/attempts. Z from the photodiode to pap - pan spans 1.46 times over the corners against 1.3 times, because the TIA's own Z spans 1.34 times with its feedback resistor. pa1's tails keep 0.011 V over vdsat at ss_cold and pa2's 0.037 V at ff_hot, against 50 mV (signoff/shoal_blocks.toml, pa_linearity testbench, every cell from its schematic, in the same `make test` run): pa1's tail sits at the TIA's trip point less its pair's gate-source voltage, and a pa2 pair wide enough loads pa1 under its own bandwidth row. The offset stretch row (0.3 uA, gates nothing) is missed at ff_hot with 0.453 uA: d2s's share is 0.339 uA at 3 sigma there and the loop's 0.241 uA. d2s's first stage keeps a low gain so that it stays saturated over the whole swing, and the offset of its later stages then counts for more at its input where Z is lowest. The post-amplifier's linearity row is met at every corner (0.807 at ss_cold). The runs at the crossings that the five corners leave out (ff at 1.98 V and 100 C, and the transistors against the opposite passives) are in doc/crossings.rst, made once by `make -j4 crossings` at commit 421d7ef (about 20 minutes on 8 cores). Every row of the specification is met there, except that the power row, which the specification sets at tt alone, reads 12.6 mW at ff_cold and 14.2 mW at ff_hot_hv against its 11 mW. The offset row, run there with its 30 samples, reads 0.497 uA at 3 sigma at ss_hot_plow and 0.485 uA at ss_cold_plow, the highest of the crossings. Of the design's own rows, the post-amplifier's linearity and dcr's footroom are now met at every crossing; missed are Z's window (9.9 to 18.4 kOhm), pa1's tail margin at ss_cold_plow and ss_hot_plow (0.003 and 0.010 V), pa2's at ss_hot_plow (its tails 0.019 V into triode), and the skew spread at ss_hot_plow (14.7 ps against 10). signoff/pending lists each.
 
