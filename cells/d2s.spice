@@ -13,7 +13,7 @@ xmt3 tail3 ib vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd
 
 * vgs over poly
 * ib's copy runs down two stacked diodes. the follower matches the upper one in density and body,
-* so rbias carries the lower one's vgs. wide diodes keep the stack 0.17 V under vdd at ss_cold.
+* so xrb carries the lower one's vgs. wide diodes keep the stack 0.22 V under vdd at ss_cold.
 xmr pcopy ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpr1 pcopy pcopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpr2 stack pcopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
