@@ -41,9 +41,9 @@ xr2 vdd xp vss sky130_fd_pr__res_high_po w=4 l=18.6
 
 * second pair, poly loads
 * a second limiting stage before the mirrors, so the mirror stage sees nearly the same edge at every
-* swing and its offset is divided by 11 to 29. the loads drop 0.65 V at most, which keeps this pair
-* saturated with a gate at vdd. the first stage's gain is only 3.3 to 5.8, so this pair is 16 um2 a side
-* and its loads 2 um wide: at 4 um2 it set half of d2s's offset at ff_hot (1.76 mV sigma).
+* swing and its offset is divided by 11 to 29. with the whole tail a load drops up to 0.75 V
+* (ff_cold_phigh), and the pair keeps 0.04 V over vdsat with a gate at vdd at worst (ss_hot).
+* the first stage's gain is only 3.3 to 5.8, so this pair is 16 um2 a side and its loads 2 um wide: at 4 um2 it set half of d2s's offset at ff_hot (1.76 mV sigma).
 xm5 yp xn tail2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.8 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xm6 yn xp tail2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.8 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xr3 vdd yn vss sky130_fd_pr__res_high_po w=2 l=34.5
